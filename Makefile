@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+COOGM := bin/coogm
+LEAVES := pair_quad mirror_unit_n mirror_unit_p cmim_unit guard_frame
+LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
+
+.PHONY: all layout signoff test unit clean
+
+all: layout signoff
+
+layout: $(LEAF_GDS)
+
+build/gds/pair_quad.gds: cells/pair_quad.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+	$(COOGM) layout pair_quad
+
+build/gds/mirror_unit_n.gds: cells/mirror_unit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+	$(COOGM) layout mirror_unit -name mirror_unit_n type n
+
+build/gds/mirror_unit_p.gds: cells/mirror_unit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+	$(COOGM) layout mirror_unit -name mirror_unit_p type p
+
+build/gds/cmim_unit.gds: cells/cmim_unit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+	$(COOGM) layout cmim_unit
+
+build/gds/guard_frame.gds: cells/guard_frame.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+	$(COOGM) layout guard_frame
+
+signoff: layout
+	signoff run signoff/vdiba_biquad.toml
+
+unit:
+	tclsh tests/all.tcl
+
+test: unit
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

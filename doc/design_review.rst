@@ -1,0 +1,66 @@
+Design review
+=============
+
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2, which were then probed on one buffer (doc/probes.rst). Every finding below changed the design or its list of open items, and none eased a row of the specification.
+
+The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - finding and failing case
+     - fix
+     - covered by
+   * - DR-1
+     - high
+     - The fault pair_fingers_halved cannot fail lp_noise. With C1, C2 and Q fixed the OTAs' thermal noise does not depend on gm, and halving the pair only doubles its flicker power (about 85 to 90 uV rms against 120). A patch that changes the sizing moves the predictions with it.
+     - The patch changes the realization (netlist writer and tiler) and leaves the sizing. It has entries for lp_f0_nominal and gm_prediction, and lp_noise is kept as an expected miss that is listed.
+     - fault entries of pair_fingers_halved, not built yet (coogm:fault:pair_fingers_halved)
+   * - DR-2
+     - high
+     - Poles inside the w0 loop raise Q. With buffer 2 at 10 f0 and mirror doublets at 15 to 30 MHz, typical gives Q 0.85 to 0.90, past 0.807, and c2_half_units then lands inside the Q window.
+     - The sizer's model carries every loop pole and predistorts C1/C2 to Q = 0.707, with the excess phase budgeted well under 0.17 rad. c2_half_units also gets an lp_f0_nominal entry.
+     - sizer test of predicted f0 and Q against ac_lp, spec row lp_q, c2_half_units entries, none built yet (coogm:sizer:sizing)
+   * - DR-3
+     - high
+     - A diode-loaded buffer's current is set by Vsg = VDD/2. Sized for 20 uA at typical it gives 5.6 uA at ss, -40 C, 1.08 V and 47 to 71 uA at ff, 125 C, 1.32 V, neither of which was a corner.
+     - Corners slow_cold and fast_hot in the locked limits, buffer L of at least 0.5 um, and the buffer current made a copy of a bias input (DR-8).
+     - spec rows lp_q, supply_current and supply_current_tuned at slow_cold and fast_hot, not built yet
+   * - DR-4
+     - medium
+     - At slow_hot with the tuned bias the pair's source sits near 0.09 V at the signal trough, where a 1:2 tail mirror delivers 0.6 to 0.8 of its current and gm falls 4 to 12 % under the prediction.
+     - Pair gm/ID of 18 or more, a wide tail in weak inversion, and a sizer constraint on the tail's VDS at the trough at slow_hot and slow_cold.
+     - the sizer's saturation test and spec row gm_prediction, not built yet
+   * - DR-5
+     - medium
+     - A gm/gds of 40 cannot be met where the pair sits and aims at the wrong figure. A VDS grid of 0.1, 0.3 and 0.6 V misses the saturation knee and the 0.66 V that buffers and mirrors reach at 1.32 V.
+     - The DC gain criterion is the loop gain beta1 beta2 A1 A2/(1 + A2) of at least 25 at the worst corner, at real VDS and VSB. VDS grid 0.05 to 0.75 V in 50 mV steps, and a lookup off the grid is an error.
+     - table tests and the sizer's DC gain against spec row lp_gain_dc, not built yet (coogm:tables:characterisation)
+   * - DR-6
+     - medium
+     - Beta under 1 spoils HP, BP, BR and AP and nothing checks them. At beta 0.896 AP dips 1.9 dB at f0 and the BR notch sits 5.6 % above f0.
+     - Buffer L of at least 0.5 um, the ac_functions bench compared with the beta-aware equations at the measured beta, and the ripple stated in the datasheet.
+     - the ideal bench at beta 0.9 and the ac_functions check, not built yet (coogm:equations:behavioural_bench, coogm:bench:ac_functions)
+   * - DR-7
+     - medium
+     - The hd3 row has a lone negative max, which signoff judges failing whenever it is met.
+     - The hd3 bench lists hd3_dbc in as_printed.
+     - the hd3 bench, not built yet (coogm:bench:hd3)
+   * - DR-8
+     - high
+     - Noise and current do not close with a diode-loaded buffer. A small-signal model of the first design gives 116 uV rms at typical and 143 uV at slow_hot, with the kit's pMOS thermal noise factor near 1.47 and a band-pass noise bandwidth for A2 and buffer 1. Raising the buffers far enough draws about 165 uA at fast_hot.
+     - The buffer load's gate is held by a replica fed from a new bias input IBUF, so every buffer current is a copy of a bias current, and VREF feeds buffer 2's replica. The budgets were rewritten.
+     - spec rows lp_noise and supply_current at every corner and the sizer's per-corner predictions, not built yet
+   * - DR-9
+     - medium
+     - With the replica-held buffer the z nodes idle at VDD - Vsg(IBUF), 0.53 V at slow_cold and 0.94 V at fast_hot. A2's inputs follow them, so its tail headroom at slow_cold is no better and its pMOS load has 0.38 V at fast_hot.
+     - The sizer checks every device's saturation margin at each corner's z level and sizes A2's pair for the lowest level.
+     - the sizer's saturation test, not built yet
+   * - DR-10
+     - medium
+     - The f0 window at nominal bias has little room. The loop poles and A2's v- gate on z2 (about 0.17 pF) pull f0 at typical to 1.82 to 1.87 MHz when the bias comes from the ideal equations.
+     - A2's v- gate added to z2, and the nominal bias set from the full model's f0 with the poles and the bench's definition.
+     - sizer test of f0 at typical within 3 % and spec row lp_f0_nominal, not built yet

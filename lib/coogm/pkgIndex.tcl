@@ -1,0 +1,2 @@
+package ifneeded coogm::kit 0.1 [list source [file join $dir kit.tcl]]
+package ifneeded coogm::layout 0.1 [list source [file join $dir layout.tcl]]

@@ -1,0 +1,56 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+
+# a fresh folder under build/tests for one test
+proc scratch {name} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# run coogm; return its exit status and everything it printed
+proc coogm {args} {
+    set status [catch {exec tclsh [file join $::root bin coogm] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# every file under a folder, tmp/ aside
+proc built_files {folder} {
+    set files {}
+    foreach sub {gds mag} {
+        lappend files {*}[glob -nocomplain -directory [file join $folder $sub] *]
+    }
+    return $files
+}
+
+# run one ngspice deck in its own folder beside a copy of the kit's .spiceinit
+proc ngspice {folder deck} {
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder: $output"
+    }
+    return $output
+}
+
+proc value_of {name text} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no number for $name in the output"
+    }
+    return $value
+}

@@ -1,0 +1,49 @@
+# coogm
+
+coogm sizes gm-C filters on IHP SG13G2 at 1.2 V. It is written in Tcl and drives ngspice and Magic directly. Its first block is the resistorless universal biquad of "Voltage Mode Universal Filter Using VDIBA": two voltage differencing inverting buffered amplifiers and two MIM capacitors, drawn, extracted and signed off on the kit.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job on the default specification: draws every layout that exists and runs sign-off on it |
+| `make test` | the unit tests in tests/, then `make signoff` |
+
+`bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints signoff/pending and ends with a line `N passed, N failed`.
+
+The layouts are built in build/mag and build/gds. One leaf cell is drawn with
+
+    bin/coogm layout SCRIPT [-name CELL] [-out FOLDER] [KEY VALUE ...]
+
+where SCRIPT is a file in cells/ and the keys are that cell's parameters.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does not contain. `make signoff` runs `signoff run signoff/vdiba_biquad.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell, view and fault of the specification not built or not met yet, each with its reason.
+
+The specification's corners and rows are in signoff/vdiba_biquad.limits.toml, an exact copy of the project's locked limits, which is never edited here.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off: DRC, LVS, extraction and the specification's rows |
+| Magic 8.3 | drawing the cells with the kit's tech file and device generators |
+| ngspice 45 | simulation with the kit's models |
+| KLayout and its Python module | reading GDS in the tests; the kit's DRC deck under signoff |
+| Tcl 8.6 with tcltest | the tool and its tests |
+| GNU make | the build |
+
+The kit is ihp-sg13g2 under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2, since the machine's default kit is another one. Everything kit-specific is in kits/ihp-sg13g2.tcl. No package had to be replaced.
+
+## Folders
+
+| folder | content |
+|---|---|
+| bin/ | the coogm command |
+| lib/coogm/ | the Tcl package |
+| kits/ | one file per kit |
+| cells/ | Magic Tcl scripts of the leaf cells and their SPICE schematics |
+| signoff/ | sign-off configuration, the limits copy, the pending list |
+| tests/ | tcltest files, with cases/, fixtures/ and faults/ |
+| doc/ | reference manual and design review |
