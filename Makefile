@@ -5,6 +5,7 @@ export PDK := ihp-sg13g2
 COOGM := bin/coogm
 LEAVES := pair_quad mirror_unit_n mirror_unit_p cmim_unit guard_frame
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
+DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
 
 .PHONY: all layout signoff test unit clean
 
@@ -12,19 +13,19 @@ all: layout signoff
 
 layout: $(LEAF_GDS)
 
-build/gds/pair_quad.gds: cells/pair_quad.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+build/gds/pair_quad.gds: cells/pair_quad.tcl $(DRIVER)
 	$(COOGM) layout pair_quad
 
-build/gds/mirror_unit_n.gds: cells/mirror_unit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+build/gds/mirror_unit_n.gds: cells/mirror_unit.tcl $(DRIVER)
 	$(COOGM) layout mirror_unit -name mirror_unit_n type n
 
-build/gds/mirror_unit_p.gds: cells/mirror_unit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+build/gds/mirror_unit_p.gds: cells/mirror_unit.tcl $(DRIVER)
 	$(COOGM) layout mirror_unit -name mirror_unit_p type p
 
-build/gds/cmim_unit.gds: cells/cmim_unit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+build/gds/cmim_unit.gds: cells/cmim_unit.tcl $(DRIVER)
 	$(COOGM) layout cmim_unit
 
-build/gds/guard_frame.gds: cells/guard_frame.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+build/gds/guard_frame.gds: cells/guard_frame.tcl $(DRIVER)
 	$(COOGM) layout guard_frame
 
 signoff: layout

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2, which were then probed on one buffer (doc/probes.rst). Every finding below changed the design or its list of open items, and none eased a row of the specification.
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). Every finding below changed the design or its list of open items, and none eased a row of the specification.
 
 The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
 
@@ -64,3 +64,13 @@ The last column names the test, bench or make target that covers each finding. W
      - The f0 window at nominal bias has little room. The loop poles and A2's v- gate on z2 (about 0.17 pF) pull f0 at typical to 1.82 to 1.87 MHz when the bias comes from the ideal equations.
      - A2's v- gate added to z2, and the nominal bias set from the full model's f0 with the poles and the bench's definition.
      - sizer test of f0 at typical within 3 % and spec row lp_f0_nominal, not built yet
+   * - R2-1
+     - high
+     - The nMOS sinks under the buffer replicas lose their headroom. At slow_cold Vsg(IBUF) is about 0.53 V, so buffer 2's replica puts VG near VREF - Vsg and buffer 1's near VDD - 2 Vsg, both under the sink's saturation voltage. In the one-buffer probe (doc/probes.rst) M6 carries 58 % of its target in buffer 2 and 85 % in buffer 1 at slow_cold, and 83 % in buffer 2 at slow_hot. The same probe shows that a sink's copy follows its VDS from 0.78 of IBUF at VDSAT to 1.13 to 1.22 at 600 mV. Widening M5 and M6 tenfold brings Vsg under the limit but leaves buffer 2 at 83 % at slow_cold and buffer 1 up to 60 % high at fast_hot.
+     - Rule for the buffer's sizing: at every corner each replica sink runs in saturation with its VDS within the range where its copy of IBUF stays within 5 %, and each buffer's current stays within 5 % of its IBUF copy. Widening alone does not meet it, so the replica and sink arrangement is still to be chosen, and the choice will come with its own review.
+     - benches/probes/replica_*.sp (the probe); the buffer's op test of the VDIBA netlist, not built yet (coogm:case:buffer_sink_headroom)
+   * - R2-2
+     - high
+     - The noise budget leaves out the replicas and their sinks. M6 follows VG with a gain near 1, so the replica's and the sink's noise reach W. In the one-buffer probe at typical, what is not M5 or M6 gives 133 uV rms at W2 from 10 kHz to 20 MHz against 45 uV from M5 and M6, and 282 uV at W1. With 10 pF from VG to VSS 54 uV and 84 uV remain, and with 1 MOhm then 10 pF 22 uV and 35 uV.
+     - Rule for the noise model and the buffer: the model carries a thermal and a flicker source for every replica, sink and reference device, and the gate line of M6 is filtered so that their share at OUT fits the noise budget. The filter (capacitor alone, or resistor and capacitor, and its area) is still to be chosen, with its own review.
+     - benches/probes/noise_typical.sp (the probe); the noise model's tests and spec row lp_noise, not built yet (coogm:case:replica_noise)
