@@ -31,7 +31,7 @@ build/gds/guard_frame.gds: cells/guard_frame.tcl $(DRIVER)
 signoff: layout
 	signoff run signoff/vdiba_biquad.toml
 
-unit:
+unit: layout
 	tclsh tests/all.tcl
 
 test: unit

@@ -2,7 +2,7 @@ namespace eval leaf {}
 
 # merge given parameters over a cell's defaults, refusing unknown keys and non-numbers
 proc leaf::parameters {script given} {
-    set defaults [${script}::defaults]
+    set defaults [::${script}::defaults]
     if {[llength $given] % 2} {
         error "$script: parameters must be key value pairs"
     }
@@ -26,15 +26,27 @@ proc leaf::require_count {script key value {multiple 1}} {
     }
 }
 
-proc leaf::require_range {script key value low high} {
-    if {$value < $low || $value > $high} {
-        error "$script: $key must lie between $low and $high um, got $value"
+# a length in um between low and high (high may be empty) on a pitch of the kit's grid
+proc leaf::require_length {script key value low {high ""} {pitch ""}} {
+    if {$value < $low - 1e-9} {
+        error "$script: $key must be at least $low um, got $value"
     }
-    set grid [dict get $::leaf_kit grid_um]
-    set steps [expr {$value / $grid}]
+    if {$high ne "" && $value > $high + 1e-9} {
+        error "$script: $key must be at most $high um, got $value"
+    }
+    if {$pitch eq ""} {
+        set pitch [dict get $::leaf_kit grid_um]
+    }
+    set steps [expr {$value / $pitch}]
     if {abs($steps - round($steps)) > 1e-6} {
-        error "$script: $key must be a multiple of the $grid um grid, got $value"
+        error "$script: $key must be a multiple of [format %g $pitch] um, got $value"
     }
+}
+
+# a size that a generator centres on its origin, so that each half must fall on the grid
+proc leaf::require_centred {script key value low {high ""}} {
+    set pitch [expr {2 * [dict get $::leaf_kit grid_um]}]
+    leaf::require_length $script $key $value $low $high $pitch
 }
 
 proc leaf::snap {value} {
@@ -65,6 +77,12 @@ proc leaf::device {kind instance x y parameters} {
     return $bounds
 }
 
+# cell outline for abutment; Magic reads FIXED_BBOX in the current units, here um
+proc leaf::boundary {x1 y1 x2 y2} {
+    leaf::set_box $x1 $y1 $x2 $y2
+    magic::property FIXED_BBOX [magic::box values]
+}
+
 # label a port on metal in the top cell
 proc leaf::port {name layer x1 y1 x2 y2 index {use signal}} {
     leaf::set_box $x1 $y1 $x2 $y2
@@ -75,13 +93,13 @@ proc leaf::port {name layer x1 y1 x2 y2 index {use signal}} {
 }
 
 proc leaf::build {script name given} {
-    source [file join $::leaf_root cells $script.tcl]
+    namespace eval :: [list source [file join $::leaf_root cells $script.tcl]]
     set parameters [leaf::parameters $script $given]
-    ${script}::check $parameters
+    ::${script}::check $parameters
 
     magic::load $name -silent
     magic::box values 0 0 0 0
-    ${script}::draw $parameters
+    ::${script}::draw $parameters
     magic::writeall force
     magic::gds write $name.gds
 }

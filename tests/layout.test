@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # a refused layout run: non-zero exit, the expected words, nothing in gds/ or mag/
 proc refused {name pattern args} {
     set folder [scratch $name]
-    lassign [coogm layout {*}$args -out $folder] status output
+    lassign [coogm layout [lindex $args 0] -out $folder {*}[lrange $args 1 end]] status output
     set files [built_files $folder]
     if {$status == 0} {
         return "accepted: $output"
