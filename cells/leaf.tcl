@@ -58,8 +58,9 @@ proc leaf::set_box {x1 y1 x2 y2} {
     magic::box values [leaf::snap $x1] [leaf::snap $y1] [leaf::snap $x2] [leaf::snap $y2]
 }
 
-proc leaf::paint {layer x1 y1 x2 y2} {
-    leaf::set_box $x1 $y1 $x2 $y2
+# paint between two corners given in any order
+proc leaf::paint {layer xa ya xb yb} {
+    leaf::set_box [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
     magic::paint $layer
 }
 

@@ -179,11 +179,11 @@ proc pair_quad::wire_slot {row device column box fingers w l gate_centre channel
     set pad [expr {max($l - 0.14, 0.16) / 2.0 + 0.05}]
     for {set index 0} {$index < $fingers} {incr index} {
         set x [expr {([lindex $columns $index] + [lindex $columns $index+1]) / 2.0}]
-        rectangle metal1 [expr {$x - $pad}] $gate_centre [expr {$x + $pad}] $strip_far
+        leaf::paint metal1 [expr {$x - $pad}] $gate_centre [expr {$x + $pad}] $strip_far
     }
     set first [expr {([lindex $columns 0] + [lindex $columns 1]) / 2.0}]
     set last [expr {([lindex $columns end-1] + [lindex $columns end]) / 2.0}]
-    rectangle metal1 [expr {$first - $pad}] $strip_near [expr {$last + $pad}] $strip_far
+    leaf::paint metal1 [expr {$first - $pad}] $strip_near [expr {$last + $pad}] $strip_far
 
     # riser to the gate track at the slot centre
     set centre [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
@@ -219,11 +219,11 @@ proc pair_quad::tie_dummy {row box edge gate_centre channel_centre} {
 
     # cover only the outer contact with the plate, since M1.f asks 0.6 um of space beside
     # Metal1 wider than 5 um; bars reach the gate and the inner contact
-    rectangle metal1 $edge $end [expr {$outer + $inward}] $gate_edge
-    rectangle metal1 $edge [expr {$gate_centre - $gate_half}] \
+    leaf::paint metal1 $edge $end [expr {$outer + $inward}] $gate_edge
+    leaf::paint metal1 $edge [expr {$gate_centre - $gate_half}] \
         [expr {($outer + $inner) / 2.0}] [expr {$gate_centre + $gate_half}]
-    rectangle metal1 [expr {$inner - $half}] $channel_centre [expr {$inner + $half}] $end
-    rectangle metal1 $edge $end [expr {$inner + $inward}] $bar
+    leaf::paint metal1 [expr {$inner - $half}] $channel_centre [expr {$inner + $half}] $end
+    leaf::paint metal1 $edge $end [expr {$inner + $inward}] $bar
 }
 
 # Metal3 straps join the two tracks of each net; those of A run on the left, those of B on the right
@@ -245,7 +245,7 @@ proc pair_quad::straps {width tracks} {
     foreach {x from to} $joins {
         set y_from [dict get $tracks $from]
         set y_to [dict get $tracks $to]
-        rectangle metal3 [expr {$x - $half}] [expr {$y_from - $via_reach}] \
+        leaf::paint metal3 [expr {$x - $half}] [expr {$y_from - $via_reach}] \
             [expr {$x + $half}] [expr {$y_to + $via_reach}]
         via via2 $x $y_from
         via via2 $x $y_to
@@ -263,11 +263,11 @@ proc pair_quad::tie_ring {width height} {
         0 0 $ring $height \
         [expr {$width - $ring}] 0 $width $height]
     foreach {x1 y1 x2 y2} $sides {
-        rectangle metal1 $x1 $y1 $x2 $y2
-        rectangle psd $x1 $y1 $x2 $y2
+        leaf::paint metal1 $x1 $y1 $x2 $y2
+        leaf::paint psd $x1 $y1 $x2 $y2
     }
     foreach {x1 y1 x2 y2} $sides {
-        rectangle psc [expr {$x1 + $tap_inset}] [expr {$y1 + $tap_inset}] \
+        leaf::paint psc [expr {$x1 + $tap_inset}] [expr {$y1 + $tap_inset}] \
             [expr {$x2 - $tap_inset}] [expr {$y2 - $tap_inset}]
     }
 }
@@ -302,25 +302,19 @@ proc pair_quad::wire {layer x y_from y_to width} {
 
     set half [expr {$width / 2.0}]
     set end [expr {$y_to < $y_from ? $y_to - $via_reach : $y_to + $via_reach}]
-    rectangle $layer [expr {$x - $half}] $y_from [expr {$x + $half}] $end
+    leaf::paint $layer [expr {$x - $half}] $y_from [expr {$x + $half}] $end
 }
 
 proc pair_quad::via {layer x y} {
     variable via
 
     set half [expr {$via / 2.0}]
-    rectangle $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    leaf::paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc pair_quad::track {y width} {
     variable track_width
 
     set half [expr {$track_width / 2.0}]
-    rectangle metal2 0 [expr {$y - $half}] $width [expr {$y + $half}]
-}
-
-# paint between two corners given in any order
-proc pair_quad::rectangle {layer xa ya xb yb} {
-    leaf::paint $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
-        [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+    leaf::paint metal2 0 [expr {$y - $half}] $width [expr {$y + $half}]
 }
