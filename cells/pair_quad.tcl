@@ -1,6 +1,6 @@
 namespace eval pair_quad {
-    # the lower limits are the generator's wmin and lmin
-    variable limits {w {0.15 10.0} l {0.13 10.0}}
+    # upper limits of w and l; the lower ones are the generator's wmin and lmin
+    variable largest 10.0
 
     # slot order from left to right
     variable rows {top {A B B A} bottom {B A A B}}
@@ -37,12 +37,12 @@ proc pair_quad::defaults {} {
 }
 
 proc pair_quad::check {parameters} {
-    variable limits
+    variable largest
 
     leaf::require_count pair_quad fingers [dict get $parameters fingers] 4
-    dict for {key range} $limits {
-        leaf::require_centred pair_quad $key [dict get $parameters $key] {*}$range
-    }
+    set limits [[dict get $::leaf_kit generators nmos]_defaults]
+    leaf::require_centred pair_quad w [dict get $parameters w] [dict get $limits wmin] $largest
+    leaf::require_centred pair_quad l [dict get $parameters l] [dict get $limits lmin] $largest
 }
 
 proc pair_quad::draw {parameters} {
