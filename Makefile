@@ -6,10 +6,12 @@ COOGM := bin/coogm
 LEAVES := pair_quad mirror_unit_n mirror_unit_p cmim_unit guard_frame
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
+CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/toml.tcl lib/coogm/kit.tcl \
+	kits/ihp-sg13g2.tcl signoff/vdiba_biquad.limits.toml
 
-.PHONY: all layout signoff test unit clean
+.PHONY: all layout tables signoff test unit clean
 
-all: layout signoff
+all: layout tables signoff
 
 layout: $(LEAF_GDS)
 
@@ -28,10 +30,17 @@ build/gds/cmim_unit.gds: cells/cmim_unit.tcl $(DRIVER)
 build/gds/guard_frame.gds: cells/guard_frame.tcl $(DRIVER)
 	$(COOGM) layout guard_frame
 
+# one ngspice process per corner, as many at once as there are cores
+tables: build/tables/built
+
+build/tables/built: $(CHARACTERISER)
+	$(COOGM) characterise
+	touch $@
+
 signoff: layout
 	signoff run signoff/vdiba_biquad.toml
 
-unit: layout
+unit: layout tables
 	tclsh tests/all.tcl
 
 test: unit

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). Every finding below changed the design or its list of open items, and none eased a row of the specification.
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. Every finding below changed the design or its list of open items, and none eased a row of the specification.
 
 The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
 
@@ -38,7 +38,7 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - A gm/gds of 40 cannot be met where the pair sits and aims at the wrong figure. A VDS grid of 0.1, 0.3 and 0.6 V misses the saturation knee and the 0.66 V that buffers and mirrors reach at 1.32 V.
      - The DC gain criterion is the loop gain beta1 beta2 A1 A2/(1 + A2) of at least 25 at the worst corner, at real VDS and VSB. VDS grid 0.05 to 0.75 V in 50 mV steps, and a lookup off the grid is an error.
-     - table tests and the sizer's DC gain against spec row lp_gain_dc, not built yet (coogm:tables:characterisation)
+     - tests/tables.test for the VDS grid and the refusal of a lookup off it; the sizer's DC gain against spec row lp_gain_dc, not built yet
    * - DR-6
      - medium
      - Beta under 1 spoils HP, BP, BR and AP and nothing checks them. At beta 0.896 AP dips 1.9 dB at f0 and the BR notch sits 5.6 % above f0.
@@ -67,10 +67,35 @@ The last column names the test, bench or make target that covers each finding. W
    * - R2-1
      - high
      - The nMOS sinks under the buffer replicas lose their headroom. At slow_cold Vsg(IBUF) is about 0.53 V, so buffer 2's replica puts VG near VREF - Vsg and buffer 1's near VDD - 2 Vsg, both under the sink's saturation voltage. In the one-buffer probe (doc/probes.rst) M6 carries 58 % of its target in buffer 2 and 85 % in buffer 1 at slow_cold, and 83 % in buffer 2 at slow_hot. The same probe shows that a sink's copy follows its VDS from 0.78 of IBUF at VDSAT to 1.13 to 1.22 at 600 mV. Widening M5 and M6 tenfold brings Vsg under the limit but leaves buffer 2 at 83 % at slow_cold and buffer 1 up to 60 % high at fast_hot.
-     - Rule for the buffer's sizing: at every corner each replica sink runs in saturation with its VDS within the range where its copy of IBUF stays within 5 %, and each buffer's current stays within 5 % of its IBUF copy. Widening alone does not meet it, so the replica and sink arrangement is still to be chosen, and the choice will come with its own review.
-     - benches/probes/replica_*.sp (the probe); the buffer's op test of the VDIBA netlist, not built yet (coogm:case:buffer_sink_headroom)
+     - A servo drives VG so that a replica's source sits at its target, and the replica is fed from VDD, so no sink sits under VG. Rule for the buffer: each buffer's current within 5 % of its IBUF copy at every corner, every device saturated, and every IBUF copy that sets a buffer current within 2 % at every corner.
+     - benches/probes/replica_*.sp (the probe); the buffer's op test at seven corners, not built yet (coogm:case:buffer_sink_headroom)
    * - R2-2
      - high
      - The noise budget leaves out the replicas and their sinks. M6 follows VG with a gain near 1, so the replica's and the sink's noise reach W. In the one-buffer probe at typical, what is not M5 or M6 gives 133 uV rms at W2 from 10 kHz to 20 MHz against 45 uV from M5 and M6, and 282 uV at W1. With 10 pF from VG to VSS 54 uV and 84 uV remain, and with 1 MOhm then 10 pF 22 uV and 35 uV.
-     - Rule for the noise model and the buffer: the model carries a thermal and a flicker source for every replica, sink and reference device, and the gate line of M6 is filtered so that their share at OUT fits the noise budget. The filter (capacitor alone, or resistor and capacitor, and its area) is still to be chosen, with its own review.
-     - benches/probes/noise_typical.sp (the probe); the noise model's tests and spec row lp_noise, not built yet (coogm:case:replica_noise)
+     - The servo's dominant pole on a MIM capacitor C_G from VG to VSS (10 to 30 kHz) filters the bias branch's noise. Rule for the noise model: a thermal and a flicker source for every replica, source, target, servo device and C_G's path, so that their share at OUT is predicted and not assumed.
+     - benches/probes/noise_typical.sp (the probe); the buffer noise bench, the noise model's tests and spec row lp_noise, not built yet (coogm:case:replica_noise)
+   * - R3-1
+     - high
+     - A MOS capacitor cannot serve as C_G. Tied from VG to VSS it is in depletion at a VG of 0.13 V and gives about an eighth of its nominal value, so M6's gate capacitance drags VG along with W, the buffer gain in band rises near 1.4 and Q reaches about 0.83 at slow_cold. Tied to VDD it couples supply steps into VG and leaks tens of nA into it at fast_hot.
+     - C_G is made of MIM units from VG to VSS, sized so that C_gw / (C_gw + C_G) stays under 0.05 at every corner, with the area budget raised to match.
+     - the buffer gain bench (gain in band within 5 % of DC at every corner), not built yet (coogm:case:buffer_sink_headroom); spec rows lp_q and area
+   * - R3-2
+     - high
+     - With the buffers in weak inversion the z level runs from 0.67 V at slow_cold to 1.15 V at fast_hot. At fast_hot A2's pair then has less VDS than its saturation voltage under a load at gm/ID 12, and its gm falls by about a third.
+     - The OTA's pMOS load runs at the current density and L of the buffer's M5, so the pair's VDS equals its own VGS at every corner, and the sizer checks A2's pair at the z level plus 50 mV at fast_hot.
+     - the sizer's saturation test at every corner and spec row lp_q at fast_hot, not built yet (coogm:sizer:sizing)
+   * - R3-3
+     - medium
+     - A systematic OTA offset moves OUT and w1 away from the servo targets, and the servos cannot see it. A load at gm/ID 15 to 20 gave offsets near 8 and 12 mV at fast_hot, which put the buffer currents 18 % and 28 % high.
+     - The load at the buffer's density removes the systematic part, the sizer bounds each OTA's systematic offset at every corner, and random offsets go to the Monte Carlo runs.
+     - the VDIBA op test (buffer currents within 5 % of the copy), not built yet (coogm:sizer:sizing); 30-sample Monte Carlo of lp_q and lp_gain_dc
+   * - R3-4
+     - medium
+     - The kit's lv pMOS does not reach gm/ID 25 at 125 C, and buffer gm per current is lowest at the hot corners, so checking poles at slow_cold alone misses the worst case.
+     - The buffer rule is a current density set at typical, and the buffer poles and noise are checked at every corner.
+     - the buffer bench's -3 dB frequency at every corner, not built yet; tests/tables.test holds the tables that the sizer reads at every corner; spec rows lp_q and lp_noise at slow_hot and fast_hot
+   * - R3-5
+     - medium
+     - A pMOS-input servo for buffer 1 has no tail headroom at slow_cold, since its inputs sit at the z level of 0.67 V.
+     - Buffer 1's servo takes an nMOS input pair and an output stage that reaches its lowest VG. Servo tails set only the servo's bandwidth and are exempt from the 2 % copy rule.
+     - the buffer op bench at slow_cold, not built yet (coogm:case:buffer_sink_headroom)

@@ -19,6 +19,7 @@ proc scratch {name} {
 # run coogm; return its exit status and everything it printed
 proc coogm {args} {
     set status [catch {exec tclsh [file join $::root bin coogm] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
     return [list $status $output]
 }
 

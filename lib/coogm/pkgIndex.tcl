@@ -1,3 +1,6 @@
 package ifneeded coogm::kit 0.1 [list source [file join $dir kit.tcl]]
 package ifneeded coogm::layout 0.1 [list source [file join $dir layout.tcl]]
 package ifneeded coogm::extract 0.1 [list source [file join $dir extract.tcl]]
+package ifneeded coogm::toml 0.1 [list source [file join $dir toml.tcl]]
+package ifneeded coogm::limits 0.1 [list source [file join $dir limits.tcl]]
+package ifneeded coogm::tables 0.1 [list source [file join $dir tables.tcl]]

@@ -1,0 +1,8 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typical"
+process = tt
+vdd = 1.2
+temp = 27

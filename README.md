@@ -6,8 +6,9 @@ coogm sizes gm-C filters on IHP SG13G2 at 1.2 V. It is written in Tcl and drives
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default specification: draws every layout that exists and runs sign-off on it |
+| `make` | the main job on the default specification: draws every layout that exists, builds the device tables and runs sign-off |
 | `make test` | the unit tests in tests/, then `make signoff` |
+| `make tables` | the gm/ID, ft and noise tables of both lv devices at every corner of the limits, in build/tables |
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints signoff/pending and ends with a line `N passed, N failed`.
 
@@ -16,6 +17,14 @@ The layouts are built in build/mag and build/gds. One leaf cell is drawn with
     bin/coogm layout SCRIPT [-name CELL] [-out FOLDER] [KEY VALUE ...]
 
 where SCRIPT is a file in cells/ and the keys are that cell's parameters.
+
+The device tables are built and read with
+
+    bin/coogm characterise [-limits FILE] [-out FOLDER] [-corners NAMES] [-lengths UM] [-jobs N]
+    bin/coogm lookup CORNER DEVICE -l UM -vds V [-vsb V] (-vgs V | -gm_id X | -id_w A)
+    bin/coogm corners [LIMITS]
+
+doc/tables.rst describes the grid, the columns and the lookup.
 
 ## Sign-off
 
@@ -44,6 +53,7 @@ The kit is ihp-sg13g2 under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=i
 | lib/coogm/ | the Tcl package |
 | kits/ | one file per kit |
 | cells/ | Magic Tcl scripts of the leaf cells and their SPICE schematics |
+| benches/ | benches and benchmarks run by hand, one folder each |
 | signoff/ | sign-off configuration, the limits copy, the pending list |
 | tests/ | tcltest files, with cases/, fixtures/ and faults/ |
 | doc/ | reference manual and design review |
