@@ -140,6 +140,12 @@ test tables-1.10 {a missing ngspice fails the run} {
     list $status $output
 } {1 {coogm characterise: ngspice is not on PATH}}
 
+test tables-1.11 {a date, a dotted key and a multi-line string are refused} {
+    lmap text [list "a = 1979-05-27\n" "a.b = 1\n" "x = \"\"\"y\"\"\"\n"] {
+        refusal {coogm::toml::parse $text text}
+    }
+} {{text line 1: expected a value} {text line 1: expected '='} {text line 1: multi-line strings are not read}}
+
 # one model load per corner: a stand-in ngspice on PATH notes every start
 
 test tables-2.1 {a two-corner run starts ngspice exactly twice} {

@@ -1,8 +1,6 @@
 package provide coogm::toml 0.1
 
-# A reader for the part of TOML that the sign-off files use: tables, arrays of
-# tables, bare and quoted keys, strings, numbers, booleans, arrays and inline
-# tables. Dates, dotted keys and multi-line strings are refused.
+# refuse dates, dotted keys and multi-line strings, which no sign-off file uses
 namespace eval coogm::toml {
     variable text
     variable position
