@@ -51,9 +51,13 @@ proc coogm::limits::corners {{path ""}} {
     return [dict create kit [dict get $document kit] corners $corners]
 }
 
-# one corner by name
+# one corner by name, from a limits file
 proc coogm::limits::corner {name {path ""}} {
-    set limits [corners $path]
+    return [find [corners $path] $name]
+}
+
+# one corner by name, from the limits that corners returned
+proc coogm::limits::find {limits name} {
     foreach corner [dict get $limits corners] {
         if {[dict get $corner name] eq $name} {
             return $corner

@@ -108,16 +108,7 @@ proc coogm::tables::characterise {args} {
     variable folder
     variable lengths
 
-    set options [dict create -limits "" -out $folder -corners "" -lengths $lengths -jobs [cores]]
-    if {[llength $args] % 2} {
-        error "options must be pairs, got '$args'"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "unknown option $option; expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $option $value
-    }
+    set options [options "" [dict create -limits "" -out $folder -corners "" -lengths $lengths -jobs [cores]] $args]
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-jobs must be a positive whole number, got '$jobs'"
@@ -130,20 +121,11 @@ proc coogm::tables::characterise {args} {
     set ::env(PDK) [dict get $kit name]
     set ::env(OMP_NUM_THREADS) 1
 
-    set all [dict get $limits corners]
     set names [dict get $options -corners]
     if {$names eq ""} {
-        set names [lmap corner $all {dict get $corner name}]
+        set names [lmap corner [dict get $limits corners] {dict get $corner name}]
     }
-    set known [lmap corner $all {dict get $corner name}]
-    set corners {}
-    foreach name $names {
-        set index [lsearch -exact $known $name]
-        if {$index < 0} {
-            error "unknown corner '$name'; the limits name [join $known {, }]"
-        }
-        lappend corners [lindex $all $index]
-    }
+    set corners [lmap name $names {coogm::limits::find $limits $name}]
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
@@ -164,6 +146,20 @@ proc coogm::tables::characterise {args} {
         error [join $failures \n]
     }
     return [lmap run $runs {file join [lindex $run 1] nmos.tsv}]
+}
+
+# the defaults overridden by option and value pairs; an unknown option is refused
+proc coogm::tables::options {kind defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "${kind}options must be pairs, got '$arguments'"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            error "unknown ${kind}option $option; expected one of [join [dict keys $defaults] {, }]"
+        }
+        dict set defaults $option $value
+    }
+    return $defaults
 }
 
 proc coogm::tables::check_lengths {chosen} {
@@ -462,16 +458,7 @@ proc coogm::tables::forget {} {
 proc coogm::tables::lookup {corner device args} {
     variable columns
 
-    set options [dict create -l "" -vds "" -vsb 0 -vgs "" -gm_id "" -id_w "" -between_lengths 0 -folder ""]
-    if {[llength $args] % 2} {
-        error "lookup options must be pairs, got '$args'"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "unknown lookup option $option; expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $option $value
-    }
+    set options [options "lookup " [dict create -l "" -vds "" -vsb 0 -vgs "" -gm_id "" -id_w "" -between_lengths 0 -folder ""] $args]
     foreach option {-l -vds -vsb} {
         set value [dict get $options $option]
         if {![string is double -strict $value]} {

@@ -64,7 +64,7 @@ proc coogm::toml::parse {content {name input}} {
     return $document
 }
 
-# step over blanks, comments and line ends between statements
+# step over blanks, comments and line ends, between statements and inside arrays
 proc coogm::toml::skip_blank_lines {} {
     variable text
     variable position
@@ -92,22 +92,6 @@ proc coogm::toml::skip_spaces {} {
     variable position
     while {[string index $text $position] in {" " "\t"}} {
         incr position
-    }
-}
-
-# blanks inside arrays and inline tables may span lines
-proc coogm::toml::skip_array_blanks {} {
-    variable text
-    variable position
-    while {$position < [string length $text]} {
-        set character [string index $text $position]
-        if {$character in {" " "\t" "\n" "\r"}} {
-            incr position
-        } elseif {$character eq "#"} {
-            skip_comment
-        } else {
-            break
-        }
     }
 }
 
@@ -263,7 +247,7 @@ proc coogm::toml::array_value {} {
     incr position
     set items {}
     while {1} {
-        skip_array_blanks
+        skip_blank_lines
         if {[string index $text $position] eq "\]"} {
             incr position
             return $items
@@ -272,7 +256,7 @@ proc coogm::toml::array_value {} {
             fail "unterminated array"
         }
         lappend items [value]
-        skip_array_blanks
+        skip_blank_lines
         set character [string index $text $position]
         if {$character eq ","} {
             incr position
