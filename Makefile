@@ -9,7 +9,7 @@ DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/i
 CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/toml.tcl lib/coogm/kit.tcl \
 	kits/ihp-sg13g2.tcl signoff/vdiba_biquad.limits.toml
 
-.PHONY: all layout tables signoff test unit clean
+.PHONY: all layout tables behavioural signoff test unit clean
 
 all: layout tables signoff
 
@@ -36,6 +36,9 @@ tables: build/tables/built
 build/tables/built: $(CHARACTERISER)
 	$(COOGM) characterise
 	touch $@
+
+behavioural:
+	$(COOGM) behavioural
 
 signoff: layout
 	signoff run signoff/vdiba_biquad.toml

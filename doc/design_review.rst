@@ -43,7 +43,7 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - Beta under 1 spoils HP, BP, BR and AP and nothing checks them. At beta 0.896 AP dips 1.9 dB at f0 and the BR notch sits 5.6 % above f0.
      - Buffer L of at least 0.5 um, the ac_functions bench compared with the beta-aware equations at the measured beta, and the ripple stated in the datasheet.
-     - the ideal bench at beta 0.9 and the ac_functions check, not built yet (coogm:equations:behavioural_bench, coogm:bench:ac_functions)
+     - tests/behavioural.test, which runs benches/behavioural/biquad.sp at beta 1, at 0.9 and at the two unequal pairs against the beta-aware equations of lib/coogm/biquad.tcl (``bin/coogm behavioural``); the ac_functions check on the transistor biquad, not built yet (coogm:bench:ac_functions)
    * - DR-7
      - medium
      - The hd3 row has a lone negative max, which signoff judges failing whenever it is met.

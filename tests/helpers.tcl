@@ -49,9 +49,24 @@ proc ngspice {folder deck} {
     return $output
 }
 
+# a refused call: the words it gave, or "accepted"
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return accepted
+}
+
 proc value_of {name text} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "no number for $name in the output"
     }
     return $value
+}
+
+proc read_case {name} {
+    set channel [open [file join $::root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
 }

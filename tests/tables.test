@@ -59,14 +59,6 @@ proc compare {label table reference} {
         [expr {100 * ($table / $reference - 1)}]]
 }
 
-# a refused call: the words it gave, or "accepted"
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return accepted
-}
-
 # a copy of one built table with its lines changed by a script given the list of lines
 proc damaged_copy {name corner device change} {
     set source [file join $::root build tests two_corners $corner $device.tsv]

@@ -9,6 +9,7 @@ coogm sizes gm-C filters on IHP SG13G2 at 1.2 V. It is written in Tcl and drives
 | `make` | the main job on the default specification: draws every layout that exists, builds the device tables and runs sign-off |
 | `make test` | the unit tests in tests/, then `make signoff` |
 | `make tables` | the gm/ID, ft and noise tables of both lv devices at every corner of the limits, in build/tables |
+| `make behavioural` | the ideal VDIBA biquad in ngspice against the pole equations, all five functions |
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints signoff/pending and ends with a line `N passed, N failed`.
 
@@ -25,6 +26,14 @@ The device tables are built and read with
     bin/coogm corners [LIMITS]
 
 doc/tables.rst describes the grid, the columns and the lookup.
+
+The pole equations and the ideal biquad bench are run with
+
+    bin/coogm equations (-gm S | -gm1 S -gm2 S) -c1 F -c2 F [-beta1 B] [-beta2 B] [-function NAME|all]
+    bin/coogm equations -f0 HZ -q Q (-c2 F | -gm2 S) [-beta1 B] [-beta2 B] [-c1_parasitic F] [-c2_parasitic F]
+    bin/coogm behavioural [-deck FILE] [-out FOLDER]
+
+doc/equations.rst gives the equations, the responses at OUT and the bench's results.
 
 ## Sign-off
 
@@ -53,7 +62,7 @@ The kit is ihp-sg13g2 under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=i
 | lib/coogm/ | the Tcl package |
 | kits/ | one file per kit |
 | cells/ | Magic Tcl scripts of the leaf cells and their SPICE schematics |
-| benches/ | benches and benchmarks run by hand, one folder each |
+| benches/ | ngspice benches, probes and benchmarks, one folder each |
 | signoff/ | sign-off configuration, the limits copy, the pending list |
 | tests/ | tcltest files, with cases/, fixtures/ and faults/ |
 | doc/ | reference manual and design review |
