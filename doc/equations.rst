@@ -112,7 +112,7 @@ A real part of exactly zero has no sign and misses. ``bin/coogm behavioural`` ru
 Results
 -------
 
-From ``bin/coogm behavioural`` on main, the run that tests/behavioural.test makes in test behavioural-1.1 (ngspice 45, 0.4 s): 60 figures, 60 within limits.
+From ``bin/coogm behavioural`` on main at the commit that added the bench (ngspice 45, 0.45 s for the whole command): 60 figures, 60 within limits. Test behavioural-1.1 of tests/behavioural.test prints the same furthest rows in every CI run, and the CI run of that commit on a clean clone printed them unchanged.
 
 =============  ==================  ===============  ============  ================
 kind           furthest row        measured         equations     deviation
