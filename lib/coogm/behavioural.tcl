@@ -1,6 +1,7 @@
 package provide coogm::behavioural 0.1
 package require coogm::biquad
 package require coogm::kit
+package require coogm::tables
 
 namespace eval coogm::behavioural {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -52,9 +53,7 @@ proc coogm::behavioural::run {{path ""} {out ""}} {
     cd $out
     set status [catch {exec ngspice -b deck.sp 2>@1} output]
     cd $here
-    set channel [open [file join $out ngspice.out] w]
-    puts $channel $output
-    close $channel
+    coogm::tables::write_text [file join $out ngspice.out] $output\n
 
     if {$status} {
         error "ngspice failed, see [file join $out ngspice.out]"
@@ -72,12 +71,8 @@ proc coogm::behavioural::run {{path ""} {out ""}} {
 
 # gm1, gm2, C1 and C2 from the deck's .param lines
 proc coogm::behavioural::parameters {deck} {
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-
     set values {}
-    foreach line [split $text \n] {
+    foreach line [split [coogm::tables::read_text $deck] \n] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} {
             continue
         }
@@ -229,16 +224,7 @@ proc coogm::behavioural::format_row {row} {
 proc coogm::behavioural::report {args} {
     variable deck
     variable folder
-    set options [dict create -deck $deck -out $folder]
-    if {[llength $args] % 2} {
-        error "options must be pairs, got '$args'"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "unknown option $option; expected -deck or -out"
-        }
-        dict set options $option $value
-    }
+    set options [coogm::tables::options "" [dict create -deck $deck -out $folder] $args]
     set chosen [dict get $options -deck]
     set rows [check [parse [run $chosen [dict get $options -out]]] [parameters $chosen]]
 
