@@ -9,7 +9,7 @@ DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/i
 CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/toml.tcl lib/coogm/kit.tcl \
 	kits/ihp-sg13g2.tcl signoff/vdiba_biquad.limits.toml
 
-.PHONY: all layout tables behavioural signoff test unit clean
+.PHONY: all layout tables behavioural buffer signoff test unit clean
 
 all: layout tables signoff
 
@@ -39,6 +39,10 @@ build/tables/built: $(CHARACTERISER)
 
 behavioural:
 	$(COOGM) behavioural
+
+# every buffer bench at every corner of the limits
+buffer:
+	$(COOGM) buffer
 
 signoff: layout
 	signoff run signoff/vdiba_biquad.toml

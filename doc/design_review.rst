@@ -68,17 +68,17 @@ The last column names the test, bench or make target that covers each finding. W
      - high
      - The nMOS sinks under the buffer replicas lose their headroom. At slow_cold Vsg(IBUF) is about 0.53 V, so buffer 2's replica puts VG near VREF - Vsg and buffer 1's near VDD - 2 Vsg, both under the sink's saturation voltage. In the one-buffer probe (doc/probes.rst) M6 carries 58 % of its target in buffer 2 and 85 % in buffer 1 at slow_cold, and 83 % in buffer 2 at slow_hot. The same probe shows that a sink's copy follows its VDS from 0.78 of IBUF at VDSAT to 1.13 to 1.22 at 600 mV. Widening M5 and M6 tenfold brings Vsg under the limit but leaves buffer 2 at 83 % at slow_cold and buffer 1 up to 60 % high at fast_hot.
      - A servo drives VG so that a replica's source sits at its target, and the replica is fed from VDD, so no sink sits under VG. Rule for the buffer: each buffer's current within 5 % of its IBUF copy at every corner, every device saturated, and every IBUF copy that sets a buffer current within 2 % at every corner.
-     - benches/probes/replica_*.sp (the probe); the buffer's op test at seven corners, not built yet (coogm:case:buffer_sink_headroom)
+     - benches/probes/replica_*.sp (the probe); benches/buffer/op.cir at seven corners, held by tests/buffer.test 1.2 to 1.5, with the misses listed in tests/misses.txt (coogm:case:buffer_sink_headroom)
    * - R2-2
      - high
      - The noise budget leaves out the replicas and their sinks. M6 follows VG with a gain near 1, so the replica's and the sink's noise reach W. In the one-buffer probe at typical, what is not M5 or M6 gives 133 uV rms at W2 from 10 kHz to 20 MHz against 45 uV from M5 and M6, and 282 uV at W1. With 10 pF from VG to VSS 54 uV and 84 uV remain, and with 1 MOhm then 10 pF 22 uV and 35 uV.
      - The servo's dominant pole on a MIM capacitor C_G from VG to VSS (10 to 30 kHz) filters the bias branch's noise. Rule for the noise model: a thermal and a flicker source for every replica, source, target, servo device and C_G's path, so that their share at OUT is predicted and not assumed.
-     - benches/probes/noise_typical.sp (the probe); the buffer noise bench, the noise model's tests and spec row lp_noise, not built yet (coogm:case:replica_noise)
+     - benches/probes/noise_typical.sp (the probe); benches/buffer/noise.cir at seven corners and tests/buffer.test 6.2; the noise model's tests and spec row lp_noise, not built yet (coogm:case:replica_noise)
    * - R3-1
      - high
      - A MOS capacitor cannot serve as C_G. Tied from VG to VSS it is in depletion at a VG of 0.13 V and gives about an eighth of its nominal value, so M6's gate capacitance drags VG along with W, the buffer gain in band rises near 1.4 and Q reaches about 0.83 at slow_cold. Tied to VDD it couples supply steps into VG and leaks tens of nA into it at fast_hot.
      - C_G is made of MIM units from VG to VSS, sized so that C_gw / (C_gw + C_G) stays under 0.05 at every corner, with the area budget raised to match.
-     - the buffer gain bench (gain in band within 5 % of DC at every corner), not built yet (coogm:case:buffer_sink_headroom); spec rows lp_q and area
+     - benches/buffer/gain.cir at seven corners, held by tests/buffer.test 1.6; spec rows lp_q and area, not built yet
    * - R3-2
      - high
      - With the buffers in weak inversion the z level runs from 0.67 V at slow_cold to 1.15 V at fast_hot. At fast_hot A2's pair then has less VDS than its saturation voltage under a load at gm/ID 12, and its gm falls by about a third.
@@ -93,9 +93,9 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - The kit's lv pMOS does not reach gm/ID 25 at 125 C, and buffer gm per current is lowest at the hot corners, so checking poles at slow_cold alone misses the worst case.
      - The buffer rule is a current density set at typical, and the buffer poles and noise are checked at every corner.
-     - the buffer bench's -3 dB frequency at every corner, not built yet; tests/tables.test holds the tables that the sizer reads at every corner; spec rows lp_q and lp_noise at slow_hot and fast_hot
+     - benches/buffer/gain.cir (-3 dB frequency on 1.24 pF) and benches/buffer/noise.cir at every corner; tests/tables.test holds the tables that the sizer reads at every corner; spec rows lp_q and lp_noise at slow_hot and fast_hot, not built yet
    * - R3-5
      - medium
      - A pMOS-input servo for buffer 1 has no tail headroom at slow_cold, since its inputs sit at the z level of 0.67 V.
      - Buffer 1's servo takes an nMOS input pair and an output stage that reaches its lowest VG. Servo tails set only the servo's bandwidth and are exempt from the 2 % copy rule.
-     - the buffer op bench at slow_cold, not built yet (coogm:case:buffer_sink_headroom)
+     - benches/buffer/op.cir at slow_cold, held by tests/buffer.test 1.5 (servo tails and outputs saturated; servo 2's output sink is the listed miss)

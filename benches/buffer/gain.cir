@@ -1,0 +1,32 @@
+* buffer gain W/Z at 100 Hz and in band, and its -3 dB frequency, on 1.24 pF
+VDD vdd 0 {supply}
+VREF vref 0 {supply/2}
+IBUF vdd ibuf_sense {ibuf}
+VIBUF ibuf_sense ibuf 0
+XBIAS vdd 0 ibuf vref vg1 vg2 buffer_bias
+.include hold.cir
+
+.control
+set num_threads=1
+foreach buffer 2 1
+  if $buffer = 2
+    alter VAC_2 ac=1
+    alter VAC_1 ac=0
+  else
+    alter VAC_2 ac=0
+    alter VAC_1 ac=1
+  end
+  ac dec 40 10 1g
+  let gain = mag(v(w$buffer) / v(z$buffer))
+  meas ac gain_dc find gain at=100
+  meas ac gain_band find gain at=2meg
+  let corner = gain_band / sqrt(2)
+  meas ac pole_hz when gain=$&corner fall=last
+  let change = 100 * (gain_band / gain_dc - 1)
+  echo "measure buffer_{$buffer}_gain_dc $&gain_dc"
+  echo "measure buffer_{$buffer}_gain_band $&gain_band"
+  echo "measure buffer_{$buffer}_band_change_pct $&change"
+  echo "measure buffer_{$buffer}_pole_hz $&pole_hz"
+end
+echo "bench done"
+.endc
