@@ -10,6 +10,7 @@ coogm sizes gm-C filters on IHP SG13G2 at 1.2 V. It is written in Tcl and drives
 | `make test` | the unit tests in tests/, then `make signoff` |
 | `make tables` | the gm/ID, ft and noise tables of both lv devices at every corner of the limits, in build/tables |
 | `make behavioural` | the ideal VDIBA biquad in ngspice against the pole equations, all five functions |
+| `make buffer` | the inverting buffers and their servo-held bias, every bench at every corner of the limits |
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints signoff/pending and ends with a line `N passed, N failed`.
 
@@ -34,6 +35,14 @@ The pole equations and the ideal biquad bench are run with
     bin/coogm behavioural [-deck FILE] [-out FOLDER]
 
 doc/equations.rst gives the equations, the responses at OUT and the bench's results.
+
+The inverting buffers and their bias are run with
+
+    bin/coogm buffer [-benches NAMES] [-corners NAMES] [-out FOLDER] [-jobs N]
+
+doc/buffer.rst describes the circuit in netlist/buffer.spice, the rules it is held to and its results at each corner.
+
+Tests that fail today stay in and are listed with their reasons in tests/misses.txt; `make test` prints them and does not count them as failures.
 
 ## Sign-off
 
@@ -62,6 +71,7 @@ The kit is ihp-sg13g2 under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=i
 | lib/coogm/ | the Tcl package |
 | kits/ | one file per kit |
 | cells/ | Magic Tcl scripts of the leaf cells and their SPICE schematics |
+| netlist/ | SPICE netlists of the circuits |
 | benches/ | ngspice benches, probes and benchmarks, one folder each |
 | signoff/ | sign-off configuration, the limits copy, the pending list |
 | tests/ | tcltest files, with cases/, fixtures/ and faults/ |
