@@ -25,7 +25,12 @@ foreach file [lsort [glob -directory $folder *.test]] {
     puts $output
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         incr passed $pass
-        foreach {-> test} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+        # tcltest closes each failed test with a line of its name and FAILED
+        set failures {}
+        foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+            lappend failures $test
+        }
+        foreach test [lsort -unique $failures] {
             if {[dict exists $listed $test]} {
                 lappend missed $test
                 incr fail -1

@@ -23,9 +23,13 @@ proc rule_misses {rule} {
     return $found
 }
 
-test buffer-1.1 {every corner of the limits has its op, loop and gain run} -body {
-    list [lsort [dict keys $gathered]] [llength $rows]
-} -result [list [lsort $names] 98]
+test buffer-1.1 {every corner of the limits has its op, loop and gain run and every rule} -body {
+    set kinds {}
+    foreach corner $names {
+        lappend kinds [llength [lsort -unique [lmap row $rows {expr {[dict get $row corner] eq $corner ? [dict get $row rule] : [continue]}}]]]
+    }
+    list [lsort [dict keys $gathered]] [lsort -unique $kinds]
+} -result [list [lsort $names] 7]
 
 test buffer-1.2 {each buffer within 5 % of its copy of IBUF at every corner} -body {
     rule_misses buffer_current
@@ -116,6 +120,12 @@ test buffer-3.2 {worst picks the least margin of a floor whichever comes first} 
         [dict get [coogm::buffer::worst [list $high $low]] saturation corner]
 } -result {slow_cold slow_cold}
 
+test buffer-3.4 {the op check reports every device under the limit, not only the least} -body {
+    lmap row [coogm::buffer::check typical [op_record xm5 15.0 xm6 10.0]] {
+        expr {[dict get $row rule] eq "saturation" ? [dict get $row figure] : [continue]}
+    }
+} -result {xm5 xm6}
+
 test buffer-3.3 {the op check reports the device with the least margin in either order} -body {
     set first [op_record xm5 30.0 xm6 45.0]
     set second [op_record xm5 45.0 xm6 30.0]
@@ -158,7 +168,7 @@ test buffer-4.7 {the device list reaches every kit device under the bench's inst
     set devices [coogm::buffer::devices [coogm::tables::read_text $coogm::buffer::netlist] \
         [coogm::buffer::expand [coogm::tables::read_text [file join $root benches buffer op.cir]]]]
     list [llength $devices] [lindex $devices 0] [expr {"@n.xb2.xm6.nsg13_lv_pmos" in $devices}]
-} -result {41 @n.xbias.xbank.xreference_top.nsg13_lv_nmos 1}
+} -result {43 @n.xbias.xbank.xreference_top.nsg13_lv_nmos 1}
 
 # the planted fault: buffer 2's servo with its inputs swapped
 

@@ -15,3 +15,4 @@ RHOLD_1 drive1 z1 1Meg
 CHOLD_1 z1 ac1 1
 VAC_1 ac1 0 dc 0 ac 0
 .nodeset v(w2)={supply/2} v(w1)={supply*0.75} v(z2)={supply*0.7} v(z1)={supply*0.7}
+.nodeset v(vg2)={supply*0.25} v(vg1)={supply*0.5}

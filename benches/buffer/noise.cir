@@ -7,6 +7,7 @@ IBUF vdd ibuf_sense {ibuf}
 VIBUF ibuf_sense ibuf 0
 XBIAS vdd 0 ibuf vref vg1 vg2 buffer_bias
 .include hold.cir
+.nodeset v(xbias.s2)={supply/2} v(xbias.s1)={supply*0.74} v(xbias.t1)={supply*0.74}
 XB2_ALONE vdd 0 z2a w2a vg2a inverting_buffer units=20
 XB1_ALONE vdd 0 z1a w1a vg1a inverting_buffer units=10
 CLOAD_2A w2a 0 1.24p

@@ -5,6 +5,7 @@ IBUF vdd ibuf_sense {ibuf}
 VIBUF ibuf_sense ibuf 0
 XBIAS vdd 0 ibuf vref vg1 vg2 buffer_bias
 .include hold.cir
+.nodeset v(xbias.s2)={supply/2} v(xbias.s1)={supply*0.74} v(xbias.t1)={supply*0.74}
 
 .control
 set num_threads=1

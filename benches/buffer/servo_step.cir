@@ -1,10 +1,13 @@
 * closed servo loop of buffer 2: S2 after a 1 mV step of VREF
+* The transient hold is used, since the DC hold's steep tanh forced
+* steps of a few ps once W2 crossed it after the step.
 VDD vdd 0 {supply}
 VREF vref 0 pwl(0 {supply/2} 20u {supply/2} 20.01u {supply/2 + 1m})
 IBUF vdd ibuf_sense {ibuf}
 VIBUF ibuf_sense ibuf 0
 XBIAS vdd 0 ibuf vref vg1 vg2 buffer_bias
-.include hold.cir
+.include hold_transient.cir
+.nodeset v(xbias.s2)={supply/2} v(xbias.s1)={supply*0.74} v(xbias.t1)={supply*0.74}
 
 .control
 set num_threads=1

@@ -289,13 +289,21 @@ proc coogm::buffer::check {corner records} {
         if {[dict size $margins] == 0} {
             error "$corner: the op run printed no saturation margin"
         }
+        # every device under the limit, or the one with the least margin
         set least ""
+        set under 0
         dict for {device margin} $margins {
             if {$least eq "" || $margin < [dict get $margins $least]} {
                 set least $device
             }
+            if {$margin < [dict get $limits saturation]} {
+                lappend rows [row $corner saturation $device $margin mV [dict get $limits saturation] floor]
+                incr under
+            }
         }
-        lappend rows [row $corner saturation $least [dict get $margins $least] mV [dict get $limits saturation] floor]
+        if {!$under} {
+            lappend rows [row $corner saturation $least [dict get $margins $least] mV [dict get $limits saturation] floor]
+        }
     }
     if {[dict exists $records loop]} {
         set loop [dict get $records loop]
