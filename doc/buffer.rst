@@ -53,7 +53,7 @@ Design choices
      - reason
    * - M5, M6
      - 400 um (buffer 2), 200 um (buffer 1), L 0.5 um
-     - 1 uA per finger, gm/ID 28 at typical, gm 576 uA/V and 288 uA/V; VG2 stays at 0.129 V at slow_cold
+     - 1 uA per finger, gm/ID 28 at typical, gm 576 uA/V for buffer 2 in the noise bench's op at typical; VG2 stays at 0.129 V at slow_cold
    * - IBUF and its diodes
      - 1 uA into two stacked 1.75/2 um nMOS diodes
      - 20 mV of margin for the lower diode at fast_hot, which 2/2 um missed by 7 mV
@@ -79,7 +79,7 @@ Design choices
 Operating point
 ---------------
 
-From ``bin/coogm buffer`` on this netlist (benches/buffer/op.cir), IBUF 1 uA. The nominal copies are 20 uA and 10 uA. The margin is the least VDS minus VDSAT of every device in the bias, both servos and both buffers, with the device that sets it.
+From ``bin/coogm buffer`` on the netlist of commit bbfb439 (benches/buffer/op.cir), IBUF 1 uA. The tables below come from the same run. The nominal copies are 20 uA and 10 uA. The margin is the least VDS minus VDSAT of every device in the bias, both servos and both buffers, with the device that sets it.
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +501,7 @@ Each attempt ran the op and loop benches at all seven corners.
      - the sink's current spread 2:1 over the corners against the load's, errors up to 1.5 mV
    * - 8
      - servo_n sink gated by the load diode d, divider of repeated units
-     - sink over load current 0.240 to 0.262 over the corners; errors under 0.4 mV where the loads stay saturated
+     - sink over load current 0.240 to 0.262 over the corners in an op run that printed both; errors under 0.4 mV where the loads stay saturated
    * - 9
      - a sweep of servo_n's load count, sink length, divider and tail (17 points)
      - three 0.15/8 um loads, a 100 um sink, 1:32 and a 0.6 um tail meet every servo 1 rule
@@ -537,6 +537,6 @@ tests/faults/buffer_servo_inverted.patch swaps servo 2's inputs on a copy of the
 Running the benches
 -------------------
 
-``bin/coogm buffer [-benches NAMES] [-corners NAMES] [-out FOLDER] [-jobs N]`` writes one folder per bench and corner under build/buffer, copies the kit's .spiceinit, the benches and the netlist there, adds every device's margin line to op.cir's run and runs ngspice with one thread, as many at a time as there are cores. It prints every figure, every rule at every corner and the worst corner of each rule, and exits 1 when a rule misses. ``make buffer`` runs all six benches at the seven corners of the limits, which takes about 30 s on eight cores.
+``bin/coogm buffer [-benches NAMES] [-corners NAMES] [-out FOLDER] [-jobs N]``, where NAMES is a list as for ``coogm characterise``, writes one folder per bench and corner under build/buffer, copies the kit's .spiceinit, the benches and the netlist there, adds every device's margin line to op.cir's run and runs ngspice with one thread, as many at a time as there are cores. It prints every figure, every rule at every corner and the worst corner of each rule, and exits 1 when a rule misses. ``make buffer`` runs all six benches at the seven corners of the limits, which takes about 30 s on eight cores.
 
 The benches hold Z with behavioural sources. op, loop, gain and noise use a DC hold through 1 MOhm and 1 F with a tanh gain of 1e4, which keeps W within 0.1 mV; a gain of 200 left W 2 mV off and moved M6 by 6 %. The transient benches use a hold that settles in about 10 us, since the DC hold's steep tanh forced steps of a few ps once W crossed it. Nodesets for S1, S2 and T1 keep the operating point off a false solution with buffer 1 at 3.4 mA, which one sizing reached at typical without them.

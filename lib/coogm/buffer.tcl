@@ -161,12 +161,15 @@ proc coogm::buffer::prepare {bench corner out} {
 
 # run benches at corners, jobs at a time, one ngspice thread each; a dict
 # keyed by bench and corner of each run's output text
-proc coogm::buffer::run {benches corners out {jobs 0}} {
+proc coogm::buffer::run {benches corners out {jobs ""}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    if {$jobs < 1} {
+    if {$jobs eq ""} {
         set jobs [coogm::tables::cores]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a positive whole number, got '$jobs'"
     }
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
@@ -364,12 +367,12 @@ proc coogm::buffer::format_row {row} {
         [expr {[dict get $row pass] ? "pass" : "miss"}]]
 }
 
-# every measure of every bench, one line per corner and name
-proc coogm::buffer::figures {outputs} {
+# every measure of the gathered runs, one line per bench, corner and name
+proc coogm::buffer::figures {gathered} {
     set lines {}
-    dict for {bench runs} $outputs {
-        dict for {corner text} $runs {
-            dict for {name value} [dict get [parse $text] measures] {
+    dict for {corner runs} $gathered {
+        dict for {bench record} $runs {
+            dict for {name value} [dict get $record measures] {
                 lappend lines [format "%-8s %-10s %-32s %.6g" $bench $corner $name $value]
             }
         }
@@ -382,35 +385,27 @@ proc coogm::buffer::figures {outputs} {
 proc coogm::buffer::report {args} {
     variable decks
     variable folder
-    set options [coogm::tables::options "" [dict create -benches $decks -corners "" -out $folder -jobs 0] $args]
-    set all [dict get [coogm::limits::corners] corners]
-    set corners {}
-    if {[dict get $options -corners] eq ""} {
-        set corners $all
-    } else {
-        foreach name [split [dict get $options -corners] ,] {
-            lappend corners [coogm::limits::find [dict create corners $all] $name]
-        }
+    set options [coogm::tables::options "" [dict create -benches $decks -corners "" -out $folder -jobs [coogm::tables::cores]] $args]
+    set limits [coogm::limits::corners]
+    set names [dict get $options -corners]
+    if {$names eq ""} {
+        set names [lmap corner [dict get $limits corners] {dict get $corner name}]
     }
-    set benches [split [join [dict get $options -benches] ,] ,]
+    set corners [lmap name $names {coogm::limits::find $limits $name}]
+    set benches [dict get $options -benches]
     foreach bench $benches {
         if {$bench ni $decks} {
             error "no bench '$bench'; benches are [join $decks {, }]"
         }
     }
-    set outputs [run $benches $corners [dict get $options -out] [dict get $options -jobs]]
+    set gathered [gather [run $benches $corners [dict get $options -out] [dict get $options -jobs]] $benches $names]
 
-    foreach line [figures $outputs] {
+    foreach line [figures $gathered] {
         puts $line
     }
     set rows {}
-    set names {}
-    foreach corner $corners {
-        lappend names [dict get $corner name]
-    }
-    set checked [lmap bench {op loop gain} {expr {$bench in $benches ? $bench : [continue]}}]
-    dict for {name records} [gather $outputs $checked $names] {
-        lappend rows {*}[check $name $records]
+    dict for {name records} $gathered {
+        lappend rows {*}[check $name [dict filter $records key op loop gain]]
     }
     puts ""
     foreach row $rows {
