@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. Every finding below changed the design or its list of open items, and none eased a row of the specification.
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, and the review of the table changes that followed raised R5-1. Every finding below changed the design or its list of open items, and none eased a row of the specification.
 
 The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
 
@@ -38,7 +38,7 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - A gm/gds of 40 cannot be met where the pair sits and aims at the wrong figure. A VDS grid of 0.1, 0.3 and 0.6 V misses the saturation knee and the 0.66 V that buffers and mirrors reach at 1.32 V.
      - The DC gain criterion is the loop gain beta1 beta2 A1 A2/(1 + A2) of at least 25 at the worst corner, at real VDS and VSB. VDS grid 0.05 to 0.75 V in 50 mV steps, and a lookup off the grid is an error.
-     - tests/tables.test for the VDS grid and the refusal of a lookup off it; the sizer's DC gain against spec row lp_gain_dc, not built yet
+     - tests/tables.test for the VDS grid (extended to 1.35 V by R5-1) and the refusal of a lookup off it; the sizer's DC gain against spec row lp_gain_dc, not built yet
    * - DR-6
      - medium
      - Beta under 1 spoils HP, BP, BR and AP and nothing checks them. At beta 0.896 AP dips 1.9 dB at f0 and the BR notch sits 5.6 % above f0.
@@ -99,3 +99,13 @@ The last column names the test, bench or make target that covers each finding. W
      - A pMOS-input servo for buffer 1 has no tail headroom at slow_cold, since its inputs sit at the z level of 0.67 V.
      - Buffer 1's servo takes an nMOS input pair and an output stage that reaches its lowest VG. Servo tails set only the servo's bandwidth and are exempt from the 2 % copy rule.
      - benches/buffer/op.cir at slow_cold, held by tests/buffer.test 1.5 (servo tails and outputs saturated; servo 2's output sink is the listed miss)
+   * - R4-1
+     - high
+     - The tables' gate capacitance was PSP's intrinsic cgg alone, without the overlaps cgsol and cgdol that the model reports apart. At nMOS L 0.13 um, gm/ID 15, VDS 0.75 V at typical the table gave 1.20 fF and ft 60 GHz, where an AC run of the gate gives 7.27 fF and ft is near 9.9 GHz. The z-node parasitics, M6's gate capacitance behind k, the mirror doublets and the buffer poles would all come out several times low. The ft test read gm and cgg from an op of the same device, so it could not fail.
+     - The capacitance columns are the sums a node sees: cgg + cgsol + cgdol at the gate, cgd + cgdol from gate to drain, cgs + cgsol from gate to source, cdd + cjd + cgdol at the drain, and ft from the total gate capacitance. doc/tables.rst separates the tests that compare with op values of the same model from those that compare with another analysis.
+     - tests/tables.test 3.8 and 3.9 (gate, drain and gate-drain capacitance against AC runs within 3 %, ft against the unity current-gain frequency within 25 %, nMOS and pMOS at L 0.13 um between VDS grid points), and 3.10, which builds tables with tests/faults/tables_overlaps_dropped.patch and requires all eight comparisons to fail
+   * - R5-1
+     - high
+     - The grid stopped at 0.75 V of VDS and 0.4 V of VSB, and a lookup off it is an error. A2's input pair sits at VSB 0.57 V at typical and 0.9 V at fast_hot, A2's tail sees the same as VDS, buffer 1's M6 and replica see 0.81 to 1.15 V of VSD and servo_p's drive up to 0.95 V, so the sizer would stop at typical on the device that sets w0.
+     - VDS to 1.35 V and VSB to 1 V with coarser steps above 0.75 V and 0.4 V, L to 10 um, still one model load per corner. Devices narrower than 1 um, longer than 10 um or stacked are simulated by the sizer and never looked up.
+     - tests/tables.test 3.7 (a lookup at VSB 0.9 V and VDS 1.1 V at every corner, both devices), 4.3, 4.4 and 4.12 (VDS 1.4 V, VSB 1.05 V and L 10.01 um refused with the axis named); the sizer's check of every device on the grid at every corner, not built yet (coogm:sizer:sizing)

@@ -27,16 +27,68 @@ $analysis
 "
 }
 
-# ids, gm, then the other columns of the table, from an op of the lone device
+# ids, gm, then the other columns of the table, from an op of the lone device;
+# the capacitances are summed from the model's parts as the table sums them
 proc op_point {device l vgs vds vsb} {
     set model [expr {$device eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set names {ids gm gds gmb cgg cdd cjd vth}
+    set names {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth}
     set analysis "op
 print [join [lmap name $names {string cat @n.x1.n$model \[ $name \]}]]"
     set output [ngspice [scratch op_$device] [single_device $device $l $vgs $vds $vsb $analysis]]
-    set values [lmap name $names {value_of "@n.x1.n$model\\\[$name\\\]" $output}]
-    lset values 0 [expr {abs([lindex $values 0])}]
-    return $values
+    foreach name $names {
+        set $name [value_of "@n.x1.n$model\\\[$name\\\]" $output]
+    }
+    return [list [expr {abs($ids)}] $gm $gds $gmb [expr {$cgg + $cgsol + $cgdol}] [expr {$cgd + $cgdol}] \
+        [expr {$cgs + $cgsol}] [expr {$cdd + $cjd + $cgdol}] $vth]
+}
+
+# small-signal capacitances and the unity current-gain frequency of one device
+# from AC runs: gate driven with the drain AC-grounded, then drain driven with
+# the gate AC-grounded
+proc ac_point {device l vgs vds vsb} {
+    set sign [expr {$device eq "nmos" ? 1 : -1}]
+    set model [expr {$device eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set deck "ac $device
+.lib $lib mos_tt
+.temp 27
+vgate gate 0 dc [expr {$sign * $vgs}] ac 1
+vdrain drain 0 dc [expr {$sign * $vds}] ac 0
+vbulk bulk 0 [expr {-$sign * $vsb}]
+x1 drain gate 0 bulk $model w=5u l=${l}u ng=1
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let gate_ac = -imag(i(vgate)) / (2 * pi * 1e6)
+print gate_ac
+ac dec 50 1e7 1e12
+let current_gain = abs(i(vdrain) / i(vgate))
+meas ac unity_ac when current_gain=1
+alter vgate acmag=0
+alter vdrain acmag=1
+ac lin 1 1e6 1e6
+let drain_ac = -imag(i(vdrain)) / (2 * pi * 1e6)
+let gate_drain_ac = imag(i(vgate)) / (2 * pi * 1e6)
+print drain_ac gate_drain_ac
+.endc
+.end
+"
+    set output [ngspice [scratch ac_$device] $deck]
+    return [dict create cgg [value_of gate_ac $output] cdd [value_of drain_ac $output] \
+        cgd [value_of gate_drain_ac $output] ft [value_of unity_ac $output]]
+}
+
+# the table's capacitances and ft at one point beside the AC run's, each with
+# whether it lies within its limit: 3 % for capacitances, 25 % for ft
+proc ac_opinion {device l gm_id vds folder} {
+    set row [coogm::tables::lookup typical $device -l $l -vds $vds -gm_id $gm_id -folder $folder]
+    set measured [ac_point $device $l [dict get $row vgs] $vds 0]
+    set verdicts {}
+    foreach {name limit} {cgg 0.03 cdd 0.03 cgd 0.03 ft 0.25} {
+        compare "$device $name against AC, $folder" [dict get $row $name] [dict get $measured $name]
+        lappend verdicts $name [expr {[ratio_error [dict get $row $name] [dict get $measured $name]] < $limit}]
+    }
+    return $verdicts
 }
 
 # drain current noise density in A2/Hz at one frequency
@@ -121,7 +173,7 @@ test tables-1.8 {a process that the kit has no section for is refused} {
 test tables-1.9 {a length off the grid is refused} {
     lassign [coogm characterise -corners typical -lengths {0.5 0.6} -out [scratch off_length]] status output
     list $status $output
-} {1 {coogm characterise: length 0.6 um is not on the grid 0.13, 0.2, 0.3, 0.5, 0.75, 1, 1.5, 2, 3, 4}}
+} {1 {coogm characterise: length 0.6 um is not on the grid 0.13, 0.2, 0.3, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 10}}
 
 test tables-1.10 {a missing ngspice fails the run} {
     set folder [scratch no_ngspice]
@@ -164,6 +216,20 @@ test tables-2.2 {each table's header names its corner, temperature, supply and g
         [dict get $info supply_v] [dict get $info section] [dict get $info lengths_um] [dict get $info generator]
 } {ihp-sg13g2 slow_hot pmos 125 1.08 mos_ss {0.5 2} {bin/coogm characterise (lib/coogm/tables.tcl)}}
 
+test tables-2.3 {a sweep that leaves no data fails the run with the writer's words} {
+    set folder [scratch silent_sweep]
+    set bin [file join $folder bin]
+    file mkdir $bin
+    file copy [file join $root tests cases ngspice_silent] [file join $bin ngspice]
+    file attributes [file join $bin ngspice] -permissions 0755
+    set status [catch {
+        exec env PATH=$bin:$env(PATH) tclsh [file join $root bin coogm] characterise -corners typical -lengths 0.5 \
+            -out [file join $folder tables] 2>@1
+    } output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status $output [glob -nocomplain -tails -directory [file join $folder tables typical] *.tsv]
+} {1 {coogm characterise: corner typical: ngspice stopped before the end of the sweep} {}}
+
 # second opinions at one point each, on the tables that make tables built
 
 test tables-3.1 {table ids and gm of the nMOS agree with an ngspice op within 1 %} {
@@ -175,12 +241,12 @@ test tables-3.1 {table ids and gm of the nMOS agree with an ngspice op within 1 
     compare "nmos ids (A) against op" [dict get $row ids] $ids
     compare "nmos gm (S) against op" [dict get $row gm] $gm
     set agree {}
-    foreach name {gds gmb cgg cdd cjd vth} value $others {
+    foreach name {gds gmb cgg cgd cgs cdd vth} value $others {
         compare "nmos $name against op" [dict get $row $name] $value
         lappend agree [expr {[ratio_error [dict get $row $name] $value] < 0.01}]
     }
     list [expr {[ratio_error [dict get $row ids] $ids] < 0.01}] [expr {[ratio_error [dict get $row gm] $gm] < 0.01}] $agree
-} {1 1 {1 1 1 1 1 1}}
+} {1 1 {1 1 1 1 1 1 1}}
 
 test tables-3.2 {table ids and gm of the pMOS agree with an ngspice op within 1 %} {
     set row [coogm::tables::lookup typical pmos -l 0.5 -vds 0.45 -vsb 0.1 -vgs 0.4]
@@ -200,13 +266,14 @@ test tables-3.3 {a lookup by gm/ID between grid points agrees with an op at the 
 } {1 1 1}
 
 # by hand from an op of sg13_lv_nmos, W 5 um, L 0.5 um, VGS = VDS = 0.6 V at typical:
-# gm = 1.02042 mS and cgg = 17.2530 fF, so ft = 1.02042e-3 / (2 pi 17.2530e-15) = 9.4131 GHz
-test tables-3.4 {ft equals gm over 2 pi cgg, worked by hand at one point} {
+# gm = 1.020422 mS, and cgg 17.25300 fF + cgsol 3.158437 fF + cgdol 3.024924 fF = 23.43636 fF,
+# so ft = 1.020422e-3 / (2 pi 23.43636e-15) = 6.9296 GHz
+test tables-3.4 {ft equals gm over 2 pi times the total gate capacitance, worked by hand at one point} {
     set row [coogm::tables::lookup typical nmos -l 0.5 -vds 0.6 -vgs 0.6]
-    compare "nmos ft (Hz) against hand" [dict get $row ft] 9.4131e9
-    list [expr {[ratio_error [dict get $row gm] 1.02042e-3] < 0.005}] \
-        [expr {[ratio_error [dict get $row cgg] 17.2530e-15] < 0.005}] \
-        [expr {[ratio_error [dict get $row ft] 9.4131e9] < 0.005}]
+    compare "nmos ft (Hz) against hand" [dict get $row ft] 6.9296e9
+    list [expr {[ratio_error [dict get $row gm] 1.020422e-3] < 0.005}] \
+        [expr {[ratio_error [dict get $row cgg] 23.43636e-15] < 0.005}] \
+        [expr {[ratio_error [dict get $row ft] 6.9296e9] < 0.005}]
 } {1 1 1}
 
 test tables-3.5 {gamma from sid agrees with a .noise run at 1 MHz within 5 %, nMOS and pMOS} {
@@ -234,19 +301,47 @@ test tables-3.6 {flicker from sfl agrees with a .noise run at 1 kHz within 10 %,
     set results
 } {nmos 1 pmos 1}
 
-test tables-3.7 {every corner of the limits has both tables} {
+test tables-3.7 {every corner of the limits has both tables and answers at VSB 0.9 V and VDS 1.1 V} {
     coogm::tables::forget
     set missing {}
     foreach corner [dict get [coogm::limits::corners] corners] {
         foreach device {nmos pmos} {
-            if {[catch {coogm::tables::load [dict get $corner name] $device} message]} {
-                lappend missing $message
+            if {[catch {coogm::tables::lookup [dict get $corner name] $device -l 4 -vds 1.1 -vsb 0.9 -vgs 0.6} row]} {
+                lappend missing $row
+            } elseif {[dict get $row ids] <= 0} {
+                lappend missing "[dict get $corner name] $device: no current"
             }
         }
+        coogm::tables::forget
     }
-    coogm::tables::forget
     set missing
 } {}
+
+# capacitances and ft against AC runs of the same device, short L, moderate
+# inversion, VDS between grid points
+
+test tables-3.8 {nMOS gate, drain and gate-drain capacitances agree with an AC run within 3 %, ft with the unity current gain within 25 %} {
+    coogm::tables::forget
+    ac_opinion nmos 0.13 15 0.8 $tables
+} {cgg 1 cdd 1 cgd 1 ft 1}
+
+test tables-3.9 {pMOS gate, drain and gate-drain capacitances agree with an AC run within 3 %, ft with the unity current gain within 25 %} {
+    ac_opinion pmos 0.13 15 0.425 $tables
+} {cgg 1 cdd 1 cgd 1 ft 1}
+
+test tables-3.10 {tables built with the overlaps dropped fail the AC comparisons} {
+    set tree [scratch overlaps_dropped]
+    foreach part {bin lib kits} {
+        file copy [file join $root $part] [file join $tree $part]
+    }
+    file mkdir [file join $tree signoff]
+    file copy [file join $root signoff vdiba_biquad.limits.toml] [file join $tree signoff]
+    exec patch -s -d $tree -p1 -i [file join $root tests faults tables_overlaps_dropped.patch]
+    set folder [file join $tree tables]
+    exec tclsh [file join $tree bin coogm] characterise -corners typical -lengths 0.13 -out $folder 2>@1
+    coogm::tables::forget
+    list [ac_opinion nmos 0.13 15 0.8 $folder] [ac_opinion pmos 0.13 15 0.425 $folder]
+} {{cgg 0 cdd 0 cgd 0 ft 0} {cgg 0 cdd 0 cgd 0 ft 0}}
 
 # the lookup's grid, reach and interpolation
 
@@ -264,15 +359,23 @@ test tables-4.2 {with interpolation an L between grid lengths lies between its n
 } 1
 
 test tables-4.3 {a VDS just past each end of the grid is refused} {
-    list [refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 0.7501 -gm_id 18 -folder $small}] \
+    list [refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 1.4 -vgs 0.6 -folder $small}] \
         [refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 0.0499 -gm_id 18 -folder $small}] \
-        [dict get [coogm::tables::lookup typical nmos -l 0.5 -vds 0.75 -gm_id 18 -folder $small] vds]
-} {{VDS 0.7501 V is off the grid, which spans 0.05 to 0.75 V} {VDS 0.0499 V is off the grid, which spans 0.05 to 0.75 V} 0.75}
+        [dict get [coogm::tables::lookup typical nmos -l 0.5 -vds 1.35 -vgs 0.6 -folder $small] vds]
+} {{VDS 1.4 V is off the grid, which spans 0.05 to 1.35 V} {VDS 0.0499 V is off the grid, which spans 0.05 to 1.35 V} 1.35}
 
 test tables-4.4 {a VSB just past the grid and an L just past the longest are refused} {
-    list [refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 0.3 -vsb 0.4001 -gm_id 18 -folder $small}] \
-        [refusal {coogm::tables::lookup typical nmos -l 2.01 -vds 0.3 -gm_id 18 -between_lengths 1 -folder $small}]
-} {{VSB 0.4001 V is off the grid, which spans 0 to 0.4 V} {L 2.01 um is off the grid, which spans 0.5 to 2 um}}
+    list [refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 1.1 -vsb 1.05 -vgs 0.6 -folder $small}] \
+        [refusal {coogm::tables::lookup typical nmos -l 2.01 -vds 0.3 -gm_id 18 -between_lengths 1 -folder $small}] \
+        [dict get [coogm::tables::lookup typical nmos -l 0.5 -vds 1.1 -vsb 1 -vgs 0.6 -folder $small] vsb]
+} {{VSB 1.05 V is off the grid, which spans 0 to 1 V} {L 2.01 um is off the grid, which spans 0.5 to 2 um} 1}
+
+test tables-4.12 {the full tables reach L 10 um and refuse an L just past it} {
+    coogm::tables::forget
+    set row [coogm::tables::lookup typical pmos -l 10 -vds 1.15 -vsb 0.9 -gm_id 20]
+    list [expr {[dict get $row ids] > 0}] \
+        [refusal {coogm::tables::lookup typical pmos -l 10.01 -vds 1.15 -vgs 0.6 -between_lengths 1}]
+} {1 {L 10.01 um is off the grid, which spans 0.13 to 10 um}}
 
 test tables-4.5 {a gm/ID over the device's peak and one under its reach at 1.2 V are refused} {
     list [refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 0.3 -gm_id 40 -folder $small}] \
@@ -347,7 +450,7 @@ test tables-6.1 {a missing table is refused} {
 test tables-6.2 {a truncated table is refused} -body {
     set folder [damaged_copy truncated typical nmos {lrange $lines 0 end-51}]
     refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 0.3 -vgs 0.4 -folder $folder}
-} -match glob -result {*nmos.tsv: 18100 rows, expected 18150; the table is truncated or padded}
+} -match glob -result {*nmos.tsv: 40606 rows, expected 40656; the table is truncated or padded}
 
 test tables-6.3 {a garbled number is refused with its line} -body {
     set folder [damaged_copy garbled typical nmos {
@@ -380,6 +483,20 @@ test tables-6.6 {rows out of grid order are refused} -body {
     refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 0.3 -vgs 0.4 -folder $folder}
 } -match glob -result {*rows out of grid order at L 0.5, VDS 0.05, VSB 0}
 
+test tables-6.7 {a number cut short, an infinity and a row with a field missing are each refused with its line} -body {
+    set results {}
+    foreach {name change} {
+        cut {set fields [split [lindex $lines 2999] \t]; lset fields 8 1e; lreplace $lines 2999 2999 [join $fields \t]}
+        infinite {set fields [split [lindex $lines 2999] \t]; lset fields 8 inf; lreplace $lines 2999 2999 [join $fields \t]}
+        short {set fields [split [lindex $lines 2999] \t]; lreplace $lines 2999 2999 [join [lrange $fields 0 end-1] \t]}
+    } {
+        set folder [damaged_copy $name typical nmos $change]
+        lappend results [regexp {nmos.tsv line 3000: garbled row} \
+            [refusal {coogm::tables::lookup typical nmos -l 0.5 -vds 0.3 -vgs 0.4 -folder $folder}]]
+    }
+    set results
+} -result {1 1 1}
+
 # the sweep that ngspice wrote is checked before any table is written
 
 proc sweep_case {name log sweep} {
@@ -408,19 +525,19 @@ test tables-7.2 {an error in the ngspice log is refused} {
 
 test tables-7.3 {a sweep with too few rows is refused} {
     sweep_case short_sweep "sweep done" [string repeat "0 1 2\n" 10]
-} {{sweep.txt has 10 rows, expected 9075} {}}
+} {{sweep.txt has 10 rows, expected 20328} {}}
 
 test tables-7.4 {a sweep row with a field that is not a number is refused} {
-    set row [join [lrepeat 21 1e-3]]
-    set rows [lrepeat 9075 $row]
-    lset rows 17 [join [lreplace [lrepeat 21 1e-3] 4 4 nan]]
+    set row [join [lrepeat 29 1e-3]]
+    set rows [lrepeat 20328 $row]
+    lset rows 17 [join [lreplace [lrepeat 29 1e-3] 4 4 nan]]
     sweep_case nan_sweep "sweep done" [join $rows \n]
 } {{sweep.txt has a field that is not a number: 'nan'} {}}
 
 test tables-7.5 {a sweep row with a missing field is refused} {
-    set rows [lrepeat 9075 [join [lrepeat 21 1e-3]]]
-    lset rows 40 [join [lrepeat 20 1e-3]]
+    set rows [lrepeat 20328 [join [lrepeat 29 1e-3]]]
+    lset rows 40 [join [lrepeat 28 1e-3]]
     sweep_case short_row "sweep done" [join $rows \n]
-} {{sweep.txt has a row of 20 fields, expected 21} {}}
+} {{sweep.txt has a row of 28 fields, expected 29} {}}
 
 cleanupTests

@@ -6,16 +6,18 @@ namespace eval coogm::tables {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable folder [file join $root build tables]
 
-    variable lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 4}
-    variable vds_grid {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75}
-    variable vsb_grid {0 0.1 0.2 0.3 0.4}
+    variable lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 4 6 8 10}
+
+    # fine over the saturation knee, coarse where the curves are smooth
+    variable vds_grid {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.85 0.95 1.05 1.15 1.25 1.35}
+    variable vsb_grid {0 0.1 0.2 0.3 0.4 0.6 0.8 1}
     variable vgs_step 0.01
     variable vgs_points 121
     variable finger_um 5
 
-    variable quantities {ids gm gds gmb cgg cdd cjd vth sid sfl}
-    variable columns {l vgs vds vsb ids gm gds gmb cgg cdd cjd vth sid sfl gm_id id_w ft gm_gds gamma}
-    variable extensive {ids gm gds gmb cgg cdd cjd sid sfl}
+    variable quantities {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth sid sfl}
+    variable columns {l vgs vds vsb ids gm gds gmb cgg cgd cgs cdd vth sid sfl gm_id id_w ft gm_gds gamma}
+    variable extensive {ids gm gds gmb cgg cgd cgs cdd sid sfl}
     variable header_keys {generator kit corner device model section temperature_c supply_v finger_um lengths_um vds_v vsb_v vgs_v}
 
     variable boltzmann 1.380649e-23
@@ -184,37 +186,34 @@ proc coogm::tables::cores {} {
     return $count
 }
 
-# run the decks at most jobs at a time; turn each finished sweep into its tables
+# run the decks at most jobs at a time; each finished sweep is turned into its
+# tables by a process of its own, so that corners are written side by side
 proc coogm::tables::run_parallel {runs jobs kit lengths} {
     variable done
     variable running
     set failures {}
-    set queue $runs
+    set queue [lmap run $runs {list sweep {*}$run}]
     set running 0
     set done {}
 
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $jobs} {
-            lassign [lindex $queue 0] corner work
+            lassign [lindex $queue 0] step corner work
             set queue [lrange $queue 1 end]
-            set here [pwd]
-            cd $work
-            set channel [open [list | ngspice -b deck.sp 2>@1] r]
-            cd $here
-            set output [open [file join $work ngspice.out] w]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list [namespace current]::drain $channel $output $corner $work]
+            start $step $corner $work $kit $lengths
             incr running
         }
         vwait [namespace current]::done
         foreach finished $done {
-            lassign $finished corner work status message
-            if {$status} {
-                lappend failures "corner [dict get $corner name]: ngspice failed ($message); see [file join $work ngspice.out]"
-                continue
-            }
-            if {[catch {write_tables $kit $corner $lengths $work} message]} {
-                lappend failures "corner [dict get $corner name]: $message"
+            lassign $finished step corner work status message
+            set name [dict get $corner name]
+            if {$status == 0 && $step eq "sweep"} {
+                set queue [linsert $queue 0 [list write $corner $work]]
+            } elseif {$status && $step eq "sweep"} {
+                lappend failures "corner $name: ngspice failed ($message); see [file join $work ngspice.out]"
+            } elseif {$status} {
+                set words [string trim [read_text [file join $work write.out]]]
+                lappend failures "corner $name: [expr {$words eq "" ? $message : $words}]"
             }
         }
         set done {}
@@ -222,7 +221,31 @@ proc coogm::tables::run_parallel {runs jobs kit lengths} {
     return $failures
 }
 
-proc coogm::tables::drain {channel output corner work} {
+# one step of a corner as a child process: the ngspice sweep, or the writer
+proc coogm::tables::start {step corner work kit lengths} {
+    variable root
+    if {$step eq "sweep"} {
+        set command [list ngspice -b deck.sp]
+        set log ngspice.out
+    } else {
+        set script [list write_tables $kit $corner $lengths $work]
+        write_text [file join $work write.tcl] [join [list \
+            [list lappend auto_path [file join $root lib]] \
+            "package require coogm::tables" \
+            [list if "\[catch {coogm::tables::$script} message\]" {puts stderr $message; exit 1}]] \n]\n
+        set command [list [info nameofexecutable] write.tcl]
+        set log write.out
+    }
+    set here [pwd]
+    cd $work
+    set channel [open [list | {*}$command 2>@1] r]
+    cd $here
+    set output [open [file join $work $log] w]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::drain $channel $output $step $corner $work]
+}
+
+proc coogm::tables::drain {channel output step corner work} {
     variable done
     variable running
     puts -nonewline $output [read $channel]
@@ -233,7 +256,7 @@ proc coogm::tables::drain {channel output corner work} {
     set status [catch {close $channel} message]
     close $output
     incr running -1
-    lappend done [list $corner $work $status [string trim $message]]
+    lappend done [list $step $corner $work $status [string trim $message]]
 }
 
 # split the sweep into one table per device, with the derived columns
@@ -269,19 +292,24 @@ proc coogm::tables::write_tables {kit corner lengths work} {
     set four_kt [expr {4 * $boltzmann * $kelvin}]
     set per_type [expr {[llength $lengths] * [llength $quantities]}]
 
-    # parse every row once
+    # parse every row once; the sum refuses a field that is not a number, and
+    # the character check the infinities and hexadecimals that it takes
     set parsed {}
     set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     foreach row $rows {
-        set fields [regexp -all -inline {\S+} $row]
+        if {[catch {llength $row}]} {
+            error "sweep.txt has a row that does not split into fields: '[string range $row 0 60]'"
+        }
+        set fields $row
         if {[llength $fields] != $width} {
             error "sweep.txt has a row of [llength $fields] fields, expected $width"
         }
-        if {[lsearch -not -regexp $fields $number] >= 0} {
+        if {[catch {::tcl::mathop::+ {*}$fields}] || [regexp {[^-+0-9.eE \t]} $row]} {
             error "sweep.txt has a field that is not a number: '[lindex $fields [lsearch -not -regexp $fields $number]]'"
         }
         lappend parsed $fields
     }
+    set layout "%s\t%.3f\t%s\t%s[string repeat \t%.6g 16]"
 
     foreach type {n p} offset [list 0 $per_type] {
         set device ${type}mos
@@ -296,24 +324,28 @@ proc coogm::tables::write_tables {kit corner lengths work} {
                         set fields [lindex $parsed [expr {$start + $point}]]
                         set vgs [lindex $fields 0]
                         lassign [lrange $fields [expr {1 + $base_length}] [expr {$base_length + [llength $quantities]}]] \
-                            ids gm gds gmb cgg cdd cjd vth sid sfl
+                            ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth sid sfl
                         set ids [expr {abs($ids)}]
+
+                        # PSP gives the gate overlaps apart from its intrinsic charges;
+                        # they dominate at short L and in weak inversion
+                        set gate [expr {$cgg + $cgsol + $cgdol}]
+                        set gate_drain [expr {$cgd + $cgdol}]
+                        set gate_source [expr {$cgs + $cgsol}]
+                        set drain [expr {$cdd + $cjd + $cgdol}]
 
                         # deep in cut-off at -40 C the model gives gm a small negative
                         # value at femtoamps; keep its sign and refuse only a zero
-                        if {$ids == 0 || $gm == 0 || $gds == 0 || $cgg == 0} {
+                        if {$ids == 0 || $gm == 0 || $gds == 0 || $gate == 0} {
                             error "$device L $l um, VDS $vds, VSB $vsb, VGS [format %.3f $vgs]: ids, gm, gds or cgg is zero"
                         }
                         set gm_id [expr {$gm / $ids}]
                         set id_w [expr {$ids / $finger_um}]
-                        set ft [expr {$gm / (2 * $pi * $cgg)}]
+                        set ft [expr {$gm / (2 * $pi * $gate)}]
                         set gm_gds [expr {$gm / $gds}]
                         set gamma [expr {$sid / ($four_kt * $gm)}]
-                        lappend lines [join [list $l [format %.3f $vgs] $vds $vsb \
-                            [format %.6g $ids] [format %.6g $gm] [format %.6g $gds] [format %.6g $gmb] \
-                            [format %.6g $cgg] [format %.6g $cdd] [format %.6g $cjd] [format %.6g $vth] \
-                            [format %.6g $sid] [format %.6g $sfl] [format %.6g $gm_id] [format %.6g $id_w] \
-                            [format %.6g $ft] [format %.6g $gm_gds] [format %.6g $gamma]] \t]
+                        lappend lines [format $layout $l $vgs $vds $vsb $ids $gm $gds $gmb \
+                            $gate $gate_drain $gate_source $drain $vth $sid $sfl $gm_id $id_w $ft $gm_gds $gamma]
                     }
                     incr block
                 }
@@ -350,9 +382,10 @@ proc coogm::tables::header {kit corner device lengths} {
     lappend lines "# vds_v [join $vds_grid]"
     lappend lines "# vsb_v [join $vsb_grid]"
     lappend lines "# vgs_v 0 [format %g [expr {($vgs_points - 1) * $vgs_step}]] $vgs_step"
-    lappend lines "# one finger of W = $finger_um um: ids gm gds gmb cgg cdd cjd sid sfl are the finger's own, id_w is per um"
+    lappend lines "# one finger of W = $finger_um um: ids gm gds gmb cgg cgd cgs cdd sid sfl are the finger's own, id_w is per um"
+    lappend lines "# cgg = cgg + cgsol + cgdol, cgd = cgd + cgdol, cgs = cgs + cgsol, cdd = cdd + cjd + cgdol of the model"
     lappend lines "# pMOS rows give magnitudes: vgs is VSG, vds is VSD, vsb is VBS"
-    lappend lines "# units: um V V V A S S S F F F V A2/Hz A2/Hz(at 1 Hz) 1/V A/um Hz 1 1"
+    lappend lines "# units: um V V V A S S S F F F F V A2/Hz A2/Hz(at 1 Hz) 1/V A/um Hz 1 1"
     lappend lines [join $columns \t]
     return $lines
 }
@@ -407,10 +440,24 @@ proc coogm::tables::load {corner device {folder ""}} {
     incr index
     set rows [lrange $lines $index end]
 
-    # every row: 19 plain numbers separated by tabs
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set pattern "^${number}(?:\t${number}){[expr {[llength $columns] - 1}]}\$"
-    set bad [lsearch -not -regexp $rows $pattern]
+    # every row: one plain number per column, separated by tabs. A regexp per
+    # row takes seconds on the full grid, so the characters are checked once
+    # and each row is summed, which refuses any field that is not a number.
+    set bad -1
+    if {[regexp -indices {[^-+0-9.eE\t\n]} [join $rows \n] where]} {
+        set bad [regexp -all \n [string range [join $rows \n] 0 [lindex $where 0]]]
+    } else {
+        set count [llength $columns]
+        set position 0
+        foreach row $rows {
+            set fields [split $row \t]
+            if {[llength $fields] != $count || [catch {::tcl::mathop::+ {*}$fields}]} {
+                set bad $position
+                break
+            }
+            incr position
+        }
+    }
     if {$bad >= 0} {
         error "$path line [expr {$index + $bad + 1}]: garbled row '[string range [lindex $rows $bad] 0 60]'"
     }
