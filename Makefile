@@ -8,10 +8,11 @@ LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
 CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/toml.tcl lib/coogm/kit.tcl \
 	kits/ihp-sg13g2.tcl signoff/vdiba_biquad.limits.toml
+SIZER := bin/coogm lib/coogm/sizer.tcl specs/vdiba.tcl build/tables/built
 
-.PHONY: all layout tables behavioural buffer signoff test unit clean
+.PHONY: all layout tables sizing netlist netlist-copy behavioural buffer signoff test unit clean
 
-all: layout tables signoff
+all: layout tables sizing netlist signoff
 
 layout: $(LEAF_GDS)
 
@@ -37,6 +38,23 @@ build/tables/built: $(CHARACTERISER)
 	$(COOGM) characterise
 	touch $@
 
+# one VDIBA sized from the tables at every corner of the limits
+sizing: build/sizing/vdiba.tcl
+
+build/sizing/vdiba.tcl: $(SIZER)
+	$(COOGM) size
+
+# netlist/vdiba.spice and benches/gm_ota.sp are committed copies of these,
+# which signoff's rebuilt check holds equal; netlist-copy renews them
+netlist: build/netlist/vdiba.spice
+
+build/netlist/vdiba.spice: build/sizing/vdiba.tcl lib/coogm/netlist.tcl
+	$(COOGM) netlist
+
+netlist-copy: netlist
+	cp build/netlist/vdiba.spice netlist/vdiba.spice
+	cp build/netlist/gm_ota.sp benches/gm_ota.sp
+
 behavioural:
 	$(COOGM) behavioural
 
@@ -44,10 +62,10 @@ behavioural:
 buffer:
 	$(COOGM) buffer
 
-signoff: layout
+signoff: layout sizing netlist
 	signoff run signoff/vdiba_biquad.toml
 
-unit: layout tables
+unit: layout tables sizing netlist
 	tclsh tests/all.tcl
 
 test: unit

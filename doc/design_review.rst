@@ -33,12 +33,12 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - At slow_hot with the tuned bias the pair's source sits near 0.09 V at the signal trough, where a 1:2 tail mirror delivers 0.6 to 0.8 of its current and gm falls 4 to 12 % under the prediction.
      - Pair gm/ID of 18 or more, a wide tail in weak inversion, and a sizer constraint on the tail's VDS at the trough at slow_hot and slow_cold.
-     - the sizer's saturation test and spec row gm_prediction, not built yet
+     - the sizer's trough rule at every corner (tests/sizer.test 3.3 and 5.1) and spec row gm_prediction, met on the schematic (doc/sizer.rst)
    * - DR-5
      - medium
      - A gm/gds of 40 cannot be met where the pair sits and aims at the wrong figure. A VDS grid of 0.1, 0.3 and 0.6 V misses the saturation knee and the 0.66 V that buffers and mirrors reach at 1.32 V.
      - The DC gain criterion is the loop gain beta1 beta2 A1 A2/(1 + A2) of at least 25 at the worst corner, at real VDS and VSB. VDS grid 0.05 to 0.75 V in 50 mV steps, and a lookup off the grid is an error.
-     - tests/tables.test for the VDS grid (extended to 1.35 V by R5-1) and the refusal of a lookup off it; the sizer's DC gain against spec row lp_gain_dc, not built yet
+     - tests/tables.test for the VDS grid (extended to 1.35 V by R5-1) and the refusal of a lookup off it; the sizer's loop gain against an AC run of the opened loop (tests/sizer.test 5.6), with fast_hot at 20.2 a listed miss (sizer-5.7, coogm:sizer:loop_gain); spec row lp_gain_dc, not built yet
    * - DR-6
      - medium
      - Beta under 1 spoils HP, BP, BR and AP and nothing checks them. At beta 0.896 AP dips 1.9 dB at f0 and the BR notch sits 5.6 % above f0.
@@ -58,7 +58,7 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - With the replica-held buffer the z nodes idle at VDD - Vsg(IBUF), 0.53 V at slow_cold and 0.94 V at fast_hot. A2's inputs follow them, so its tail headroom at slow_cold is no better and its pMOS load has 0.38 V at fast_hot.
      - The sizer checks every device's saturation margin at each corner's z level and sizes A2's pair for the lowest level.
-     - the sizer's saturation test, not built yet
+     - the sizer's saturation rule at every corner, held by the op of the biquad's DC loop (tests/sizer.test 5.1)
    * - DR-10
      - medium
      - The f0 window at nominal bias has little room. The loop poles and A2's v- gate on z2 (about 0.17 pF) pull f0 at typical to 1.82 to 1.87 MHz when the bias comes from the ideal equations.
@@ -83,12 +83,12 @@ The last column names the test, bench or make target that covers each finding. W
      - high
      - With the buffers in weak inversion the z level runs from 0.67 V at slow_cold to 1.15 V at fast_hot. At fast_hot A2's pair then has less VDS than its saturation voltage under a load at gm/ID 12, and its gm falls by about a third.
      - The OTA's pMOS load runs at the current density and L of the buffer's M5, so the pair's VDS equals its own VGS at every corner, and the sizer checks A2's pair at the z level plus 50 mV at fast_hot.
-     - the sizer's saturation test at every corner and spec row lp_q at fast_hot, not built yet (coogm:sizer:sizing)
+     - the sizer's saturation rule with A2's inputs 50 mV over the z level at every corner, and the op of the biquad's DC loop (tests/sizer.test 5.1); spec row lp_q at fast_hot, not built yet
    * - R3-3
      - medium
      - A systematic OTA offset moves OUT and w1 away from the servo targets, and the servos cannot see it. A load at gm/ID 15 to 20 gave offsets near 8 and 12 mV at fast_hot, which put the buffer currents 18 % and 28 % high.
      - The load at the buffer's density removes the systematic part, the sizer bounds each OTA's systematic offset at every corner, and random offsets go to the Monte Carlo runs.
-     - the VDIBA op test (buffer currents within 5 % of the copy), not built yet (coogm:sizer:sizing); 30-sample Monte Carlo of lp_q and lp_gain_dc
+     - tests/sizer.test 5.2, 5.3 and 5.5 (buffer currents within 3 % of the prediction and 5 % of the copy at every corner, offsets against the op at typical and fast_hot); the load's width is set to null A2's offset (doc/sizer.rst); 30-sample Monte Carlo of lp_q and lp_gain_dc, not built yet
    * - R3-4
      - medium
      - The kit's lv pMOS does not reach gm/ID 25 at 125 C, and buffer gm per current is lowest at the hot corners, so checking poles at slow_cold alone misses the worst case.

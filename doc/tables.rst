@@ -64,6 +64,7 @@ cgd      F          gate-drain capacitance, the Miller part
 cgs      F          gate-source capacitance
 cdd      F          total drain capacitance
 vth      V          threshold voltage given by the model
+vdsat    V          saturation voltage given by the model (PSP's vdss)
 sid      A2/Hz      thermal drain current noise density
 sfl      A2         flicker drain current noise density at 1 Hz
 gm_id    1/V        gm / ids
@@ -116,7 +117,7 @@ Lookup
 
     bin/coogm lookup CORNER DEVICE -l UM -vds V [-vsb V] (-vgs V | -gm_id X | -id_w A) [-between_lengths 1] [-folder FOLDER]
 
-In Tcl, ``coogm::tables::lookup`` takes the same options and returns a dict with every column. The point is found on each neighbouring VGS curve by the chosen key, and the rows found are weighted linearly in VDS, VSB and, where allowed, L. A lookup by gm/ID searches only the side of the curve above its peak, where gm/ID falls as VGS rises, so it never returns a weak-inversion point that happens to share the value. A lookup by ID/W interpolates in log(ID/W).
+In Tcl, ``coogm::tables::lookup`` takes the same options and returns a dict with every column. The point is found on each neighbouring VGS curve by the chosen key, and the rows found are weighted in VDS, VSB and, where allowed, L. Currents, conductances and noise densities (ids, gm, gds, gmb, sid, sfl) are weighted in their logarithm where they are positive, since they grow exponentially in weak inversion, and the other columns linearly; the same holds between two VGS points of a curve. gm/ID, ID/W, ft and gm/gds are then formed again from the weighted values. Linear weights put a pMOS current at VSG 0.315 V, between two VGS points in weak inversion, 0.94 % high, where the logarithm gives 0.09 % low (L 0.5 um, VSD 0.6 V, typical, against an op). A lookup by gm/ID searches only the side of the curve above its peak, where gm/ID falls as VGS rises, so it never returns a weak-inversion point that happens to share the value. A lookup by ID/W interpolates in log(ID/W).
 
 A request that the tables cannot answer is an error and never an extrapolation:
 
@@ -184,14 +185,16 @@ nMOS cgd, same point, summed from the op         3.3719 fF     3.3719 fF     0.0
 nMOS cgs, same point, summed from the op         69.639 fF     69.639 fF     0.00 %   1 %
 nMOS cdd, same point, summed from the op         4.9935 fF     4.9935 fF     0.00 %   1 %
 nMOS vth, same point                             0.2373 V      0.2373 V      0.00 %   1 %
+nMOS vdsat, same point                           as the op's vdss              0.00 %   1 %
 pMOS ids, L 0.5, VSG 0.4, VSD 0.45, VBS 0.1      1.3535 uA     1.3535 uA     0.00 %   1 %
 pMOS gm, same point                              29.380 uS     29.380 uS     0.00 %   1 %
-nMOS ids at gm/ID 18, L 2, VDS 0.325, VSB 0.05   2.6359 uA     2.6279 uA     0.30 %   1 %
-nMOS gm at the same point                        47.381 uS     47.317 uS     0.14 %   1 %
+nMOS ids at gm/ID 18, L 2, VDS 0.325, VSB 0.05   2.6299 uA     2.6279 uA     0.07 %   1 %
+nMOS gm at the same point                        47.329 uS     47.317 uS     0.03 %   1 %
+pMOS ids at VSG 0.315, L 0.5, VSD 0.6            0.25155 uA    0.25177 uA    -0.09 %  0.2 %
 nMOS ft, L 0.5, VGS = VDS = 0.6, by hand         6.9296 GHz    6.9296 GHz    0.00 %   0.5 %
 ===============================================  ============  ============  =======  =====
 
-The gm/ID rows test the interpolation. Their bias lies between grid points in VDS and VSB, and the op is run at the VGS that the lookup returned. The hand figure for ft is gm = 1.020422 mS over 2 pi times cgg 17.25300 fF + cgsol 3.158437 fF + cgdol 3.024924 fF = 23.43636 fF, all read from an op of the same device.
+The gm/ID rows and the VSG 0.315 V row test the interpolation. The gm/ID rows' bias lies between grid points in VDS and VSB, and the op is run at the VGS that the lookup returned; VSG 0.315 V lies between two VGS points in weak inversion. The hand figure for ft is gm = 1.020422 mS over 2 pi times cgg 17.25300 fF + cgsol 3.158437 fF + cgdol 3.024924 fF = 23.43636 fF, all read from an op of the same device.
 
 Benchmark
 ---------

@@ -1,10 +1,4 @@
-* inverting buffers and their servo-held bias, hand-written for the default target
-
-* one buffer: M5 from VDD to W driven by Z, M6 from W to VSS held by VG
-.subckt inverting_buffer VDD VSS Z W VG units=20
-XM5 W Z VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 m={units}
-XM6 VSS VG W W sg13_lv_pmos w=20u l=0.5u ng=4 m={units}
-.ends
+* servo-held bias of the inverting buffers, hand-written for the default target; the buffers are in vdiba.spice
 
 * servo of buffer 2: pMOS pair folded into nMOS cascodes, pMOS output stage
 * The load is 90 repeats of the drive device, so at balance the drive

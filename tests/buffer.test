@@ -160,12 +160,21 @@ test buffer-4.5 {an op run without margins fails} -body {
     refusal {coogm::buffer::check typical $record}
 } -result {typical: the op run printed no saturation margin}
 
+# the netlists that the buffer benches include, as one text
+proc netlist_text {} {
+    set text {}
+    foreach netlist $coogm::buffer::netlists {
+        append text [coogm::tables::read_text $netlist]
+    }
+    return $text
+}
+
 test buffer-4.6 {a bench that instantiates nothing of the netlist fails} -body {
-    refusal {coogm::buffer::devices [coogm::tables::read_text $coogm::buffer::netlist] "VDD vdd 0 1.2\n"}
+    refusal {coogm::buffer::devices [netlist_text] "VDD vdd 0 1.2\n"}
 } -result {the bench instantiates no device of the netlist}
 
 test buffer-4.7 {the device list reaches every kit device under the bench's instances} -body {
-    set devices [coogm::buffer::devices [coogm::tables::read_text $coogm::buffer::netlist] \
+    set devices [coogm::buffer::devices [netlist_text] \
         [coogm::buffer::expand [coogm::tables::read_text [file join $root benches buffer op.cir]]]]
     list [llength $devices] [lindex $devices 0] [expr {"@n.xb2.xm6.nsg13_lv_pmos" in $devices}]
 } -result {43 @n.xbias.xbank.xreference_top.nsg13_lv_nmos 1}
@@ -174,13 +183,15 @@ test buffer-4.7 {the device list reaches every kit device under the bench's inst
 
 test buffer-5.1 {a servo with swapped inputs breaks the rules at typical} -body {
     set folder [scratch buffer_fault]
-    file copy $coogm::buffer::netlist [file join $folder buffer.spice]
+    foreach netlist $coogm::buffer::netlists {
+        file copy $netlist $folder
+    }
     exec patch -s -d $folder -p1 -i [file join $root tests faults buffer_servo_inverted.patch]
-    set saved $coogm::buffer::netlist
-    set coogm::buffer::netlist [file join $folder buffer.spice]
+    set saved $coogm::buffer::netlists
+    set coogm::buffer::netlists [lmap netlist $saved {file join $folder [file tail $netlist]}]
     set typical [coogm::limits::find [dict create corners $corners] typical]
     set fault [coogm::buffer::run {op} [list $typical] [file join $folder run]]
-    set coogm::buffer::netlist $saved
+    set coogm::buffer::netlists $saved
     set found {}
     foreach row [coogm::buffer::check typical [dict get [coogm::buffer::gather $fault {op} {typical}] typical]] {
         if {![dict get $row pass]} {

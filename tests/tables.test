@@ -31,7 +31,7 @@ $analysis
 # the capacitances are summed from the model's parts as the table sums them
 proc op_point {device l vgs vds vsb} {
     set model [expr {$device eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set names {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth}
+    set names {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth vdss}
     set analysis "op
 print [join [lmap name $names {string cat @n.x1.n$model \[ $name \]}]]"
     set output [ngspice [scratch op_$device] [single_device $device $l $vgs $vds $vsb $analysis]]
@@ -39,7 +39,7 @@ print [join [lmap name $names {string cat @n.x1.n$model \[ $name \]}]]"
         set $name [value_of "@n.x1.n$model\\\[$name\\\]" $output]
     }
     return [list [expr {abs($ids)}] $gm $gds $gmb [expr {$cgg + $cgsol + $cgdol}] [expr {$cgd + $cgdol}] \
-        [expr {$cgs + $cgsol}] [expr {$cdd + $cjd + $cgdol}] $vth]
+        [expr {$cgs + $cgsol}] [expr {$cdd + $cjd + $cgdol}] $vth [expr {abs($vdss)}]]
 }
 
 # small-signal capacitances and the unity current-gain frequency of one device
@@ -241,12 +241,12 @@ test tables-3.1 {table ids and gm of the nMOS agree with an ngspice op within 1 
     compare "nmos ids (A) against op" [dict get $row ids] $ids
     compare "nmos gm (S) against op" [dict get $row gm] $gm
     set agree {}
-    foreach name {gds gmb cgg cgd cgs cdd vth} value $others {
+    foreach name {gds gmb cgg cgd cgs cdd vth vdsat} value $others {
         compare "nmos $name against op" [dict get $row $name] $value
         lappend agree [expr {[ratio_error [dict get $row $name] $value] < 0.01}]
     }
     list [expr {[ratio_error [dict get $row ids] $ids] < 0.01}] [expr {[ratio_error [dict get $row gm] $gm] < 0.01}] $agree
-} {1 1 {1 1 1 1 1 1 1}}
+} {1 1 {1 1 1 1 1 1 1 1}}
 
 test tables-3.2 {table ids and gm of the pMOS agree with an ngspice op within 1 %} {
     set row [coogm::tables::lookup typical pmos -l 0.5 -vds 0.45 -vsb 0.1 -vgs 0.4]
@@ -388,12 +388,22 @@ test tables-4.6 {a gm/ID lookup takes the branch above the peak} {
     list [expr {[dict get $row vgs] > 0.2}] [expr {[dict get $weak gm_id] > 25}]
 } {1 1}
 
-test tables-4.7 {VDS halfway between two grid points gives the mean of both, by VGS} {
-    set low [dict get [coogm::tables::lookup typical nmos -l 0.5 -vds 0.3 -vgs 0.45 -folder $small] ids]
-    set high [dict get [coogm::tables::lookup typical nmos -l 0.5 -vds 0.35 -vgs 0.45 -folder $small] ids]
-    set middle [dict get [coogm::tables::lookup typical nmos -l 0.5 -vds 0.325 -vgs 0.45 -folder $small] ids]
-    expr {abs($middle / (($low + $high) / 2) - 1) < 1e-9}
-} 1
+test tables-4.7 {VDS halfway between two grid points gives the geometric mean of the currents and the mean of the capacitances, by VGS} {
+    set low [coogm::tables::lookup typical nmos -l 0.5 -vds 0.3 -vgs 0.45 -folder $small]
+    set high [coogm::tables::lookup typical nmos -l 0.5 -vds 0.35 -vgs 0.45 -folder $small]
+    set middle [coogm::tables::lookup typical nmos -l 0.5 -vds 0.325 -vgs 0.45 -folder $small]
+    list [expr {abs([dict get $middle ids] / sqrt([dict get $low ids] * [dict get $high ids]) - 1) < 1e-9}] \
+        [expr {abs([dict get $middle cgg] / (([dict get $low cgg] + [dict get $high cgg]) / 2) - 1) < 1e-9}]
+} {1 1}
+
+# weak inversion between two VGS points, where a linear weighting of the
+# current is 0.94 % high: the lookup against an op at that VGS
+test tables-4.13 {a current between two VGS points in weak inversion agrees with an op within 0.2 %} {
+    set row [coogm::tables::lookup typical pmos -l 0.5 -vds 0.6 -vgs 0.315 -folder $small]
+    lassign [op_point pmos 0.5 0.315 0.6 0] ids gm
+    compare "pmos ids (A) at VSG 0.315 against op" [dict get $row ids] $ids
+    list [expr {[ratio_error [dict get $row ids] $ids] < 0.002}] [expr {[ratio_error [dict get $row gm] $gm] < 0.002}]
+} {1 1}
 
 test tables-4.8 {a lookup by ID/W returns the current density it was asked for} {
     set row [coogm::tables::lookup typical pmos -l 2 -vds 0.4 -id_w 1e-6 -folder $small]
@@ -528,16 +538,16 @@ test tables-7.3 {a sweep with too few rows is refused} {
 } {{sweep.txt has 10 rows, expected 20328} {}}
 
 test tables-7.4 {a sweep row with a field that is not a number is refused} {
-    set row [join [lrepeat 29 1e-3]]
+    set row [join [lrepeat 31 1e-3]]
     set rows [lrepeat 20328 $row]
-    lset rows 17 [join [lreplace [lrepeat 29 1e-3] 4 4 nan]]
+    lset rows 17 [join [lreplace [lrepeat 31 1e-3] 4 4 nan]]
     sweep_case nan_sweep "sweep done" [join $rows \n]
 } {{sweep.txt has a field that is not a number: 'nan'} {}}
 
 test tables-7.5 {a sweep row with a missing field is refused} {
-    set rows [lrepeat 20328 [join [lrepeat 29 1e-3]]]
-    lset rows 40 [join [lrepeat 28 1e-3]]
+    set rows [lrepeat 20328 [join [lrepeat 31 1e-3]]]
+    lset rows 40 [join [lrepeat 30 1e-3]]
     sweep_case short_row "sweep done" [join $rows \n]
-} {{sweep.txt has a row of 28 fields, expected 29} {}}
+} {{sweep.txt has a row of 30 fields, expected 31} {}}
 
 cleanupTests

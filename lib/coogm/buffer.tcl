@@ -3,13 +3,14 @@ package require coogm::biquad
 package require coogm::kit
 package require coogm::limits
 package require coogm::tables
+package require coogm::sizer
 
 namespace eval coogm::buffer {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable benches [file join $root benches buffer]
-    variable netlist [file join $root netlist buffer.spice]
+    variable netlists [list [file join $root netlist buffer.spice] [file join $root netlist vdiba.spice]]
     variable folder [file join $root build buffer]
-    variable decks {op loop gain noise powerup line}
+    variable decks {op loop gain noise powerup line vdiba vdiba_loop}
 
     # IBUF in amperes, and each buffer's current as a multiple of it
     variable ibuf 1e-6
@@ -127,7 +128,13 @@ proc coogm::buffer::deck {bench corner} {
     lappend lines [list .lib [dict get $kit models cap] [dict get $kit sections cap $cap]]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param supply=[dict get $corner vdd] ibuf=$ibuf"
+
+    # the VDIBA benches take the tails' reference current from the sizing
+    if {[string first "\{ib\}" [coogm::tables::read_text [file join $coogm::buffer::benches $bench.cir]]] >= 0} {
+        lappend lines ".param ib=[dict get [coogm::sizer::load] currents ib]"
+    }
     lappend lines ".include buffer.spice"
+    lappend lines ".include vdiba.spice"
     lappend lines ".include $bench.cir"
     lappend lines ".end"
     return [join $lines \n]\n
@@ -136,13 +143,15 @@ proc coogm::buffer::deck {bench corner} {
 # write the run folder of one bench and corner
 proc coogm::buffer::prepare {bench corner out} {
     variable benches
-    variable netlist
+    variable netlists
     set path [file join $benches $bench.cir]
     if {![file exists $path]} {
         error "no bench $path"
     }
-    if {![file exists $netlist]} {
-        error "no netlist $netlist"
+    foreach netlist $netlists {
+        if {![file exists $netlist]} {
+            error "no netlist $netlist"
+        }
     }
     set kit [coogm::kit::load ihp-sg13g2]
     set work [file join $out $bench [dict get $corner name]]
@@ -152,8 +161,12 @@ proc coogm::buffer::prepare {bench corner out} {
     foreach file [glob -directory $benches *.cir] {
         file copy $file $work
     }
-    file copy $netlist [file join $work buffer.spice]
-    set devices [devices [coogm::tables::read_text $netlist] [expand [coogm::tables::read_text $path]]]
+    set text {}
+    foreach netlist $netlists {
+        file copy $netlist $work
+        append text [coogm::tables::read_text $netlist]
+    }
+    set devices [devices $text [expand [coogm::tables::read_text $path]]]
     coogm::tables::write_text [file join $work margins.control] [margin_lines $devices]
     coogm::tables::write_text [file join $work deck.sp] [deck $bench $corner]
     return $work

@@ -15,9 +15,10 @@ namespace eval coogm::tables {
     variable vgs_points 121
     variable finger_um 5
 
-    variable quantities {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth sid sfl}
-    variable columns {l vgs vds vsb ids gm gds gmb cgg cgd cgs cdd vth sid sfl gm_id id_w ft gm_gds gamma}
+    variable quantities {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth vdss sid sfl}
+    variable columns {l vgs vds vsb ids gm gds gmb cgg cgd cgs cdd vth vdsat sid sfl gm_id id_w ft gm_gds gamma}
     variable extensive {ids gm gds gmb cgg cgd cgs cdd sid sfl}
+    variable logarithmic {ids gm gds gmb sid sfl}
     variable header_keys {generator kit corner device model section temperature_c supply_v finger_um lengths_um vds_v vsb_v vgs_v}
 
     variable boltzmann 1.380649e-23
@@ -309,7 +310,7 @@ proc coogm::tables::write_tables {kit corner lengths work} {
         }
         lappend parsed $fields
     }
-    set layout "%s\t%.3f\t%s\t%s[string repeat \t%.6g 16]"
+    set layout "%s\t%.3f\t%s\t%s[string repeat \t%.6g 17]"
 
     foreach type {n p} offset [list 0 $per_type] {
         set device ${type}mos
@@ -324,7 +325,7 @@ proc coogm::tables::write_tables {kit corner lengths work} {
                         set fields [lindex $parsed [expr {$start + $point}]]
                         set vgs [lindex $fields 0]
                         lassign [lrange $fields [expr {1 + $base_length}] [expr {$base_length + [llength $quantities]}]] \
-                            ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth sid sfl
+                            ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd vth vdss sid sfl
                         set ids [expr {abs($ids)}]
 
                         # PSP gives the gate overlaps apart from its intrinsic charges;
@@ -345,7 +346,7 @@ proc coogm::tables::write_tables {kit corner lengths work} {
                         set gm_gds [expr {$gm / $gds}]
                         set gamma [expr {$sid / ($four_kt * $gm)}]
                         lappend lines [format $layout $l $vgs $vds $vsb $ids $gm $gds $gmb \
-                            $gate $gate_drain $gate_source $drain $vth $sid $sfl $gm_id $id_w $ft $gm_gds $gamma]
+                            $gate $gate_drain $gate_source $drain $vth [expr {abs($vdss)}] $sid $sfl $gm_id $id_w $ft $gm_gds $gamma]
                     }
                     incr block
                 }
@@ -385,7 +386,7 @@ proc coogm::tables::header {kit corner device lengths} {
     lappend lines "# one finger of W = $finger_um um: ids gm gds gmb cgg cgd cgs cdd sid sfl are the finger's own, id_w is per um"
     lappend lines "# cgg = cgg + cgsol + cgdol, cgd = cgd + cgdol, cgs = cgs + cgsol, cdd = cdd + cjd + cgdol of the model"
     lappend lines "# pMOS rows give magnitudes: vgs is VSG, vds is VSD, vsb is VBS"
-    lappend lines "# units: um V V V A S S S F F F F V A2/Hz A2/Hz(at 1 Hz) 1/V A/um Hz 1 1"
+    lappend lines "# units: um V V V A S S S F F F F V V A2/Hz A2/Hz(at 1 Hz) 1/V A/um Hz 1 1"
     lappend lines [join $columns \t]
     return $lines
 }
@@ -534,7 +535,8 @@ proc coogm::tables::lookup {corner device args} {
     set vds_points [bracket $vds [dict get $table vds] "VDS" V]
     set vsb_points [bracket $vsb [dict get $table vsb] "VSB" V]
 
-    set result [lrepeat [llength $columns] 0.0]
+    set rows {}
+    set weights {}
     foreach l_point $l_points {
         lassign $l_point l_grid l_weight
         foreach vds_point $vds_points {
@@ -542,17 +544,12 @@ proc coogm::tables::lookup {corner device args} {
             foreach vsb_point $vsb_points {
                 lassign $vsb_point vsb_grid vsb_weight
                 set curve [dict get $table curves [list $l_grid $vds_grid $vsb_grid]]
-                set row [on_curve $curve $by $target "$device at $corner, L $l_grid um, VDS $vds_grid V, VSB $vsb_grid V"]
-                set weight [expr {$l_weight * $vds_weight * $vsb_weight}]
-                set result [lmap sum $result value $row {expr {$sum + $weight * $value}}]
+                lappend rows [on_curve $curve $by $target "$device at $corner, L $l_grid um, VDS $vds_grid V, VSB $vsb_grid V"]
+                lappend weights [expr {$l_weight * $vds_weight * $vsb_weight}]
             }
         }
     }
-
-    set answer [dict create]
-    foreach column $columns value $result {
-        dict set answer $column $value
-    }
+    set answer [blend $rows $weights]
     dict set answer l $l
     dict set answer vds $vds
     dict set answer vsb $vsb
@@ -615,7 +612,43 @@ proc coogm::tables::on_curve {curve by target where} {
     }
     set lower [lindex $rows $index]
     set upper [lindex $rows [expr {$index + 1}]]
-    return [lmap a $lower b $upper {expr {$a + $fraction * ($b - $a)}}]
+    set blended [blend [list $lower $upper] [list [expr {1.0 - $fraction}] $fraction]]
+    return [lmap column $columns {dict get $blended $column}]
+}
+
+# rows weighted into one: currents, conductances and noise densities grow
+# exponentially in weak inversion, so they are weighted in their logarithm
+# wherever they are positive, the rest linearly; the ratios are formed again
+proc coogm::tables::blend {rows weights} {
+    variable columns
+    variable logarithmic
+    variable finger_um
+    variable pi
+    set answer [dict create]
+    foreach column $columns {
+        set index [lsearch -exact $columns $column]
+        set values [lmap row $rows {lindex $row $index}]
+        set positive [expr {[lsearch -not -regexp $values {^[0-9.]+(e[-+]?[0-9]+)?$}] < 0}]
+        set sum 0.0
+        if {$column in $logarithmic && $positive && [lsearch -exact $values 0] < 0 && [lsearch -exact $values 0.0] < 0} {
+            foreach value $values weight $weights {
+                set sum [expr {$sum + $weight * log($value)}]
+            }
+            set sum [expr {exp($sum)}]
+        } else {
+            foreach value $values weight $weights {
+                set sum [expr {$sum + $weight * $value}]
+            }
+        }
+        dict set answer $column $sum
+    }
+    if {[llength $rows] > 1} {
+        dict set answer gm_id [expr {[dict get $answer gm] / [dict get $answer ids]}]
+        dict set answer id_w [expr {[dict get $answer ids] / $finger_um}]
+        dict set answer ft [expr {[dict get $answer gm] / (2 * $pi * [dict get $answer cgg])}]
+        dict set answer gm_gds [expr {[dict get $answer gm] / [dict get $answer gds]}]
+    }
+    return $answer
 }
 
 # index and fraction of target in values, or {below|above limit}. rising: the
