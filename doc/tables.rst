@@ -185,7 +185,7 @@ nMOS cgd, same point, summed from the op         3.3719 fF     3.3719 fF     0.0
 nMOS cgs, same point, summed from the op         69.639 fF     69.639 fF     0.00 %   1 %
 nMOS cdd, same point, summed from the op         4.9935 fF     4.9935 fF     0.00 %   1 %
 nMOS vth, same point                             0.2373 V      0.2373 V      0.00 %   1 %
-nMOS vdsat, same point                           as the op's vdss              0.00 %   1 %
+nMOS vdsat, same point                           0.21002 V     0.21002 V     0.00 %   1 %
 pMOS ids, L 0.5, VSG 0.4, VSD 0.45, VBS 0.1      1.3535 uA     1.3535 uA     0.00 %   1 %
 pMOS gm, same point                              29.380 uS     29.380 uS     0.00 %   1 %
 nMOS ids at gm/ID 18, L 2, VDS 0.325, VSB 0.05   2.6299 uA     2.6279 uA     0.07 %   1 %

@@ -8,7 +8,7 @@ namespace eval coogm::sizer {
     variable sizing_file [file join $root build sizing vdiba.tcl]
 
     # rules of the architecture: gm/ID floors, loop gain, saturation margin,
-    # signal trough and A2's common-mode step in V, buffer current in parts
+    # signal trough and A2's common-mode step in V, buffer current as a fraction
     variable rules {
         pair_gm_id 18
         buffer_gm_id 25
@@ -181,7 +181,8 @@ proc coogm::sizer::ota {sizing corner vdd common out ib} {
 
     # the pair's source: the tail's current at its VDS sets the pair's VGS
     set source [expr {$common - 0.4}]
-    for {set step 0} {$step < 60} {incr step} {
+    set settled 0
+    for {set step 0} {$step < 60 && !$settled} {incr step} {
         if {$source < 0.05} {
             error "the tail's VDS falls to [format %.3f $source] V at $corner, under the grid's 0.05 V"
         }
@@ -190,10 +191,11 @@ proc coogm::sizer::ota {sizing corner vdd common out ib} {
         set pair_row [row $corner nmos [dict get $pair l] [expr {$out - $source}] $source id_w \
             [expr {$half / [dict get $pair w]}] [dict get $pair w]]
         set next [expr {$common - [dict get $pair_row vgs]}]
-        if {abs($next - $source) < 1e-6} {
-            break
-        }
+        set settled [expr {abs($next - $source) < 1e-6}]
         set source [expr {$source + 0.7 * ($next - $source)}]
+    }
+    if {!$settled} {
+        error "the pair's source at $corner does not settle"
     }
     set vgs [dict get $pair_row vgs]
 
@@ -286,11 +288,12 @@ proc coogm::sizer::misses {sizing figures corner} {
         }
         lappend groups $buffer $devices
     }
+    set labels {a1 "A1's" a2 "A2's" a2_step "A2's, with its inputs 50 mV over the z level," buffer_2 "buffer 2's" buffer_1 "buffer 1's"}
     foreach {group devices} $groups {
         dict for {device values} $devices {
             set margin [dict get $values margin]
             if {$margin < $least} {
-                lappend misses [list saturation "$group $device at $name has [format %.1f [expr {1e3 * $margin}]] mV over VDSAT" $margin]
+                lappend misses [list saturation "[dict get $labels $group] $device at $name has [format %.1f [expr {1e3 * $margin}]] mV over VDSAT" $margin]
             }
         }
     }
@@ -314,7 +317,7 @@ proc coogm::sizer::misses {sizing figures corner} {
         set bound [offset_bound $figures $buffer]
         set offset [dict get $figures $role offset]
         if {abs($offset) > $bound} {
-            lappend misses [list offset "$role's systematic offset at $name is [format %.3f [expr {1e3 * $offset}]] mV against [format %.3f [expr {1e3 * $bound}]] mV" $offset]
+            lappend misses [list offset "[string toupper $role]'s systematic offset at $name is [format %.3f [expr {1e3 * $offset}]] mV against [format %.3f [expr {1e3 * $bound}]] mV" $offset]
         }
     }
 
@@ -512,8 +515,9 @@ proc coogm::sizer::size {spec corners} {
 
     set best ""
     set fallback ""
+    set floor [dict get $rules pair_gm_id]
     foreach pair_l [dict get $spec choices pair_lengths] {
-        foreach gm_id $pair_gm_ids {
+        foreach gm_id [lmap value $pair_gm_ids {expr {$value >= $floor ? $value : [continue]}}] {
             set where "pair L $pair_l um, gm/ID $gm_id"
             if {[catch {candidate $spec $corners $pair_l $gm_id} sizing]} {
                 set found [list [list reach "$where: $sizing" 0]]
