@@ -8,7 +8,7 @@ LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
 CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/toml.tcl lib/coogm/kit.tcl \
 	kits/ihp-sg13g2.tcl signoff/vdiba_biquad.limits.toml
-SIZER := bin/coogm lib/coogm/sizer.tcl specs/vdiba.tcl build/tables/built
+SIZER := bin/coogm lib/coogm/sizer.tcl lib/coogm/model.tcl specs/vdiba_biquad.tcl build/tables/built
 
 .PHONY: all layout tables sizing netlist netlist-copy behavioural buffer signoff test unit clean
 
@@ -38,22 +38,23 @@ build/tables/built: $(CHARACTERISER)
 	$(COOGM) characterise
 	touch $@
 
-# one VDIBA sized from the tables at every corner of the limits
-sizing: build/sizing/vdiba.tcl
+# the biquad and its VDIBA sized from the tables at every corner of the limits
+sizing: build/sizing/vdiba_biquad.tcl
 
-build/sizing/vdiba.tcl: $(SIZER)
+build/sizing/vdiba_biquad.tcl: $(SIZER)
 	$(COOGM) size
 
-# netlist/vdiba.spice and benches/gm_ota.sp are committed copies of these,
-# which signoff's rebuilt check holds equal; netlist-copy renews them
+# the netlists in netlist/ and the generated decks in benches/ are committed
+# copies of these, which signoff's rebuilt check holds equal; netlist-copy
+# renews them
 netlist: build/netlist/vdiba.spice
 
-build/netlist/vdiba.spice: build/sizing/vdiba.tcl lib/coogm/netlist.tcl
+build/netlist/vdiba.spice: build/sizing/vdiba_biquad.tcl lib/coogm/netlist.tcl netlist/buffer.spice
 	$(COOGM) netlist
 
 netlist-copy: netlist
-	cp build/netlist/vdiba.spice netlist/vdiba.spice
-	cp build/netlist/gm_ota.sp benches/gm_ota.sp
+	cp build/netlist/vdiba.spice build/netlist/vdiba_biquad.spice netlist/
+	cp build/netlist/gm_ota.sp build/netlist/op.sp build/netlist/ac_lp.sp benches/
 
 behavioural:
 	$(COOGM) behavioural

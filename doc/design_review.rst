@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, and the review of the table changes that followed raised R5-1. Every finding below changed the design or its list of open items, and none eased a row of the specification.
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, the review of the table changes that followed raised R5-1 and R5-3, and a transistor-level biquad measured outside the project raised R6-2. Every finding below changed the design or its list of open items, and none eased a row of the specification.
 
 The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
 
@@ -23,7 +23,7 @@ The last column names the test, bench or make target that covers each finding. W
      - high
      - Poles inside the w0 loop raise Q. With buffer 2 at 10 f0 and mirror doublets at 15 to 30 MHz, typical gives Q 0.85 to 0.90, past 0.807, and c2_half_units then lands inside the Q window.
      - The sizer's model carries every loop pole and predistorts C1/C2 to Q = 0.707, with the excess phase budgeted well under 0.17 rad. c2_half_units also gets an lp_f0_nominal entry.
-     - sizer test of predicted f0 and Q against ac_lp, spec row lp_q, c2_half_units entries, none built yet (coogm:sizer:sizing)
+     - tests/sizer.test 6.1 (the model's Q within 0.03 of ac_lp at every corner, with C1 predistorted in the model of every device's conductances and capacitances); spec row lp_q, met on the schematic; the c2_half_units entries, not built yet
    * - DR-3
      - high
      - A diode-loaded buffer's current is set by Vsg = VDD/2. Sized for 20 uA at typical it gives 5.6 uA at ss, -40 C, 1.08 V and 47 to 71 uA at ff, 125 C, 1.32 V, neither of which was a corner.
@@ -63,7 +63,7 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - The f0 window at nominal bias has little room. The loop poles and A2's v- gate on z2 (about 0.17 pF) pull f0 at typical to 1.82 to 1.87 MHz when the bias comes from the ideal equations.
      - A2's v- gate added to z2, and the nominal bias set from the full model's f0 with the poles and the bench's definition.
-     - sizer test of f0 at typical within 3 % and spec row lp_f0_nominal, not built yet
+     - tests/sizer.test 6.1 (the model's f0 at typical within 3 % of ac_lp, the nominal IB set for 2 MHz in that model); spec row lp_f0_nominal with 30 samples, met on the schematic
    * - R2-1
      - high
      - The nMOS sinks under the buffer replicas lose their headroom. At slow_cold Vsg(IBUF) is about 0.53 V, so buffer 2's replica puts VG near VREF - Vsg and buffer 1's near VDD - 2 Vsg, both under the sink's saturation voltage. In the one-buffer probe (doc/probes.rst) M6 carries 58 % of its target in buffer 2 and 85 % in buffer 1 at slow_cold, and 83 % in buffer 2 at slow_hot. The same probe shows that a sink's copy follows its VDS from 0.78 of IBUF at VDSAT to 1.13 to 1.22 at 600 mV. Widening M5 and M6 tenfold brings Vsg under the limit but leaves buffer 2 at 83 % at slow_cold and buffer 1 up to 60 % high at fast_hot.
@@ -109,3 +109,13 @@ The last column names the test, bench or make target that covers each finding. W
      - The grid stopped at 0.75 V of VDS and 0.4 V of VSB, and a lookup off it is an error. A2's input pair sits at VSB 0.57 V at typical and 0.9 V at fast_hot, A2's tail sees the same as VDS, buffer 1's M6 and replica see 0.81 to 1.15 V of VSD and servo_p's drive up to 0.95 V, so the sizer would stop at typical on the device that sets w0.
      - VDS to 1.35 V and VSB to 1 V with coarser steps above 0.75 V and 0.4 V, L to 10 um, still one model load per corner. Devices narrower than 1 um, longer than 10 um or stacked are simulated by the sizer and never looked up.
      - tests/tables.test 3.7 (a lookup at VSB 0.9 V and VDS 1.1 V at every corner, both devices), 4.3, 4.4 and 4.12 (VDS 1.4 V, VSB 1.05 V and L 10.01 um refused with the axis named); the sizer's check of every device on the grid at every corner, not built yet (coogm:sizer:sizing)
+   * - R5-3
+     - high
+     - OUT carries about 2.2 pF, not 1.24 pF, and buffer 2's pole sits at 16 to 26 f0, so a rule of buffer poles above 30 f0 cannot hold within the supply limit.
+     - The 30 f0 rule is dropped. The sizer's model carries OUT's real capacitance (the load, A1's v- gate, M5's drain, M6's gate to W) and every device's capacitances, and the predistortion takes the excess phase at typical.
+     - tests/sizer.test 6.3 (each buffer's phase at 2 MHz against the gain bench within 0.3 degrees at every corner) and 6.1 (Q within 0.03 of ac_lp at every corner)
+   * - R6-2
+     - medium
+     - At the bias that tunes f0 to 2 MHz the OTA tails leave the current that the load was matched to, so the OTA outputs move off the z level and buffer 1 runs 7 to 9 % over its copy at the hot corners.
+     - The load's width is set over the tuning range (A2's offsets centred over every corner at the nominal and the tuned bias), and the sizer checks the buffer currents at both biases.
+     - tests/sizer.test 6.2 (op of the biquad at each corner's tuned bias, buffer currents within 5 % of the copy), with the corners that miss listed

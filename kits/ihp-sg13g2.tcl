@@ -15,6 +15,9 @@ dict set kit devices nmos sg13_lv_nmos
 dict set kit devices pmos sg13_lv_pmos
 dict set kit devices mim cap_cmim
 
+# the MOS subcircuits' diffusion lengths, from which they set AD and PD by the finger count
+dict set kit diffusion {z1 0.34 z2 0.38}
+
 # layout
 dict set kit magicrc [file join $tech magic ihp-sg13g2.magicrc]
 dict set kit generators nmos sg13g2::sg13_lv_nmos
@@ -27,3 +30,8 @@ dict set kit mim area_ff_um2 1.5
 dict set kit mim perimeter_ff_um 0.04
 dict set kit mim side_min_um 2.0
 dict set kit mim side_max_um 30.0
+
+# cornerCAP.lib scales the area term by 0.9 and 1.1; cmim_core's temperature terms
+dict set kit mim corners {typ 1.0 wcs 1.1 bcs 0.9}
+dict set kit mim tc1 3.6e-6
+dict set kit mim tc2 2e-9

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require coogm::sizer
 package require coogm::buffer
+package require coogm::biquad
 
 set sizing [coogm::sizer::load]
 set limits [coogm::limits::corners]
@@ -61,15 +62,15 @@ test sizer-2.3 {a buffer finger under the density rule stops before any search} 
 } -match glob -result {1 {coogm size: buffer_gm_id: the buffer finger runs at gm/ID * at typical, under 25}}
 
 test sizer-2.4 {a corner without tables stops naming the table} -body {
-    size_refusal -limits [file join $root tests cases extra_corner.limits.toml] -corners warm
+    size_refusal -spec [file join $root tests cases spec_vdiba.tcl] -limits [file join $root tests cases extra_corner.limits.toml] -corners warm
 } -match glob -result {1 {coogm size: no table for corner 'warm': * is missing (make tables builds it)}}
 
 test sizer-2.5 {a missing table folder stops} -body {
-    size_refusal -tables [scratch no_tables] -corners typical
+    size_refusal -spec [file join $root tests cases spec_vdiba.tcl] -tables [scratch no_tables] -corners typical
 } -match glob -result {1 {coogm size: no table for corner 'typical': *}}
 
 test sizer-2.6 {a bias off the grid stops naming the axis} -body {
-    size_refusal -limits [file join $root tests cases high_supply.limits.toml]
+    size_refusal -spec [file join $root tests cases spec_vdiba.tcl] -limits [file join $root tests cases high_supply.limits.toml]
 } -match glob -result {1 {coogm size: * VDS * V is off the grid, which spans 0.05 to 1.35 V*}}
 
 # the rules, each just inside and just past its limit
@@ -142,18 +143,20 @@ test sizer-3.8 {the fallback keeps the candidate with more loop gain, in either 
 
 # the sizing against a hand calculation
 
-# gm 133.3 uA/V at gm/ID 22 asks ID = 133.3e-6 / 22 = 6.0591 uA of each pair
-# device. At A1's typical bias (L 4 um, VDS 0.541 V, VSB 0.343 V) the table
-# gives ID/W = 1.3351e-7 A/um at gm/ID 22, so W = 6.0591e-6 / 1.3351e-7 =
-# 45.38 um, which is 12 fingers of 3.78 um.
+# the pair's current is the last VDIBA round's gm target over gm/ID 22, and
+# its width that current over the table's ID/W at A1's typical bias
 test sizer-4.1 {the pair's current and width agree with a hand calculation within 1 %} -body {
     set pair [dict get $sizing devices pair]
-    set row [coogm::tables::lookup typical nmos -l 4 -vds 0.541 -vsb 0.343 -gm_id 22]
-    list [dict get $sizing choices pair_gm_id] [dict get $pair l] [dict get $pair fingers] \
-        [expr {abs([dict get $row id_w] / 1.3351e-7 - 1) < 0.01}] \
-        [expr {abs([dict get $pair w] / 45.38 - 1) < 0.01}] \
-        [expr {abs([dict get $sizing corners typical a1 devices pair ids] / 6.0591e-6 - 1) < 0.03}]
-} -result {22 4 12 1 1 1}
+    set current [expr {[dict get $sizing gm_target] / 22.0}]
+    set bias [dict get $sizing corners typical a1 devices pair]
+    set row [coogm::tables::lookup typical nmos -l 4 -vds [dict get $bias vds] -vsb [dict get $bias vsb] -gm_id 22]
+    set width [expr {$current / [dict get $row id_w]}]
+    puts [format "pair: ID = %.4g A / 22 = %.4g A, W = %.4g A / %.5g A/um = %.2f um, sized %.2f um in %d fingers" \
+        [dict get $sizing gm_target] $current $current [dict get $row id_w] $width [dict get $pair w] [dict get $pair fingers]]
+    list [dict get $sizing choices pair_gm_id] [dict get $pair l] \
+        [expr {abs([dict get $sizing pair_current] / $current - 1) < 0.01}] \
+        [expr {abs([dict get $pair w] / $width - 1) < 0.01}]
+} -result {22 4 1 1}
 
 # the generated VDIBA in the biquad's DC loop at every corner
 
@@ -272,7 +275,8 @@ test sizer-5.8 {beta at DC and at 2 MHz agrees with the gain bench within 1 % at
     set results {}
     foreach buffer {buffer_2 buffer_1} {
         set levels [dict get $figures levels $buffer]
-        set band [coogm::sizer::buffer_gain $levels [dict get $sizing gate $buffer] 1.24e-12 2e6]
+        set gate [coogm::sizer::mim [dict get $sizing capacitors gate_$buffer] [dict get $sizing capacitors side] $typical]
+        set band [coogm::sizer::buffer_gain $levels $gate 1.24e-12 2e6]
         foreach {label predicted simulated} [list dc [dict get $levels beta_dc] [measure typical gain ${buffer}_gain_dc] \
                 band [dict get $band magnitude] [measure typical gain ${buffer}_gain_band]] {
             puts [format "typical    %s beta %-4s predicted %.5f simulated %.5f" $buffer $label $predicted $simulated]
@@ -281,5 +285,153 @@ test sizer-5.8 {beta at DC and at 2 MHz agrees with the gain bench within 1 % at
     }
     set results
 } -result {1 1 1 1}
+
+# the biquad: the model against AC and op runs of the generated netlist
+
+# a deck of the committed bench's body for one corner, with the kit's sections
+proc biquad_deck {bench corner {replace {}}} {
+    set kit [coogm::kit::load ihp-sg13g2]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    set body [lrange [split [coogm::tables::read_text [file join $::root benches $bench]] \n] 1 end]
+    set lines [list "$bench at [dict get $corner name]"]
+    lappend lines [list .lib [dict get $kit models mos] [dict get $kit sections mos [dict get $corner process]]]
+    lappend lines [list .lib [dict get $kit models cap] [dict get $kit sections cap $cap]]
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend lines ".include [file join $::root netlist vdiba_biquad.spice]"
+    foreach line $body {
+        foreach {pattern text} $replace {
+            if {[string match $pattern $line]} {
+                set line $text
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]\n
+}
+
+# the printed figures of a deck's run, by name
+proc printed {output} {
+    set values {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)$} $output] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+set lp {}
+foreach corner $corners {
+    dict set lp [dict get $corner name] [printed [ngspice [scratch ac_lp_[dict get $corner name]] [biquad_deck ac_lp.sp $corner]]]
+}
+
+test sizer-6.1 {the model's f0 at typical within 3 %, and its Q within 0.03 and DC gain within 0.1 dB at every corner, against ac_lp} -body {
+    set found {}
+    foreach name $names {
+        set predicted [dict get $sizing predictions $name nominal]
+        set measured [dict get $lp $name]
+        set f0 [expr {[dict get $predicted f0] / 1e6 / [dict get $measured f0_mhz] - 1}]
+        set q [expr {[dict get $predicted q] - [dict get $measured q]}]
+        set gain [expr {[dict get $predicted gain_dc_db] - [dict get $measured gain_dc_db]}]
+        puts [format "%-10s f0 %.4f MHz against %.4f (%+.2f %%), Q %.4f against %.4f, DC %.3f dB against %.3f" $name \
+            [expr {[dict get $predicted f0] / 1e6}] [dict get $measured f0_mhz] [expr {100 * $f0}] [dict get $predicted q] \
+            [dict get $measured q] [dict get $predicted gain_dc_db] [dict get $measured gain_dc_db]]
+        if {($name eq "typical" && abs($f0) > 0.03) || abs($q) > 0.03 || abs($gain) > 0.1} {
+            lappend found [list $name [format %.4f $f0] [format %.4f $q] [format %.3f $gain]]
+        }
+    }
+    set found
+} -result {}
+
+test sizer-6.2 {at each corner's tuned bias each buffer's current is within 5 % of its copy in an op of the biquad} -body {
+    set found {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set ib [format %.6g [dict get $sizing predictions $name tuned_ib]]
+        set deck [biquad_deck op.sp $corner [list "IB1 *" "IB1 vdd ib1 $ib" "IB2 *" "IB2 vdd ib2 $ib" \
+            "print idd_ua" "print idd_ua @n.xdut.xa2.xbuffer.xm6.nsg13_lv_pmos\[ids\] @n.xdut.xa1.xbuffer.xm6.nsg13_lv_pmos\[ids\]"]]
+        set output [ngspice [scratch op_tuned_$name] $deck]
+        foreach buffer {buffer_2 buffer_1} instance {xa2 xa1} units {20 10} {
+            set current [expr {abs([value_of "@n.xdut.$instance.xbuffer.xm6.nsg13_lv_pmos\\\[ids\\\]" $output])}]
+            set error [expr {100 * ($current / ($units * 1e-6) - 1)}]
+            puts [format "%-10s tuned IB %.4g A: %s %.4f uA, %+.2f %% off its copy" $name $ib $buffer [expr {1e6 * $current}] $error]
+            if {abs($error) > 5} {
+                lappend found [list $name $buffer [format %.2f $error]]
+            }
+        }
+    }
+    set found
+} -result {}
+
+test sizer-6.3 {each buffer's phase at 2 MHz against 100 Hz agrees with the sizer's within 0.3 degrees at every corner} -body {
+    set found {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set figures [coogm::sizer::evaluate $sizing $corner]
+        foreach buffer {buffer_2 buffer_1} {
+            set gate [coogm::sizer::mim [dict get $sizing capacitors gate_$buffer] [dict get $sizing capacitors side] $corner]
+            set band [coogm::sizer::buffer_gain [dict get $figures levels $buffer] $gate 1.24e-12 2e6]
+            set predicted [expr {[dict get $band phase] * 180 / acos(-1)}]
+            set measured [measure $name gain ${buffer}_phase_band_deg]
+            puts [format "%-10s %s phase at 2 MHz predicted %.3f deg, gain bench %.3f deg" $name $buffer $predicted $measured]
+            if {abs($predicted - $measured) > 0.3} {
+                lappend found [list $name $buffer [format %.3f $predicted] [format %.3f $measured]]
+            }
+        }
+        coogm::tables::forget
+    }
+    set found
+} -result {}
+
+test sizer-6.4 {ac_lp at typical against the ideal equations for the same gm, C and beta: f0 within 25 %, Q raised by the poles} -body {
+    set figures [coogm::sizer::evaluate $sizing [coogm::limits::find $limits typical]]
+    set ideal [coogm::biquad::poles [dict create gm1 [dict get $figures a1 gm] gm2 [dict get $figures a2 gm] \
+        c1 [dict get $sizing capacitors c1_f] c2 [dict get $sizing capacitors c2_f] \
+        beta1 [dict get $figures levels buffer_1 beta_dc] beta2 [dict get $figures levels buffer_2 beta_dc]]]
+    set f0 [dict get $lp typical f0_mhz]
+    set q [dict get $lp typical q]
+    puts [format "typical    ideal f0 %.4f MHz Q %.4f, ac_lp f0 %.4f MHz Q %.4f" [expr {[dict get $ideal f0] / 1e6}] [dict get $ideal q] $f0 $q]
+    list [expr {abs($f0 / ([dict get $ideal f0] / 1e6) - 1) < 0.25}] [expr {$q > [dict get $ideal q] && $q < 1.5 * [dict get $ideal q]}]
+} -result {1 1}
+
+test sizer-6.5 {the op's VDD current at typical within 2 % of the sum of the sizer's branch currents} -body {
+    set output [ngspice [scratch op_typical] [biquad_deck op.sp [coogm::limits::find $limits typical]]]
+    set measured [value_of idd_ua $output]
+    set predicted [expr {1e6 * [dict get $sizing predictions typical nominal_supply]}]
+    puts [format "typical    idd %.3f uA, branches %.3f uA" $measured $predicted]
+    expr {abs($measured / $predicted - 1) < 0.02}
+} -result 1
+
+test sizer-6.6 {an ac_lp run whose f0 measure fails prints no figure} -body {
+    set deck [biquad_deck ac_lp.sp [coogm::limits::find $limits typical] [list "ac dec *" "ac dec 100 1k 1meg"]]
+    set folder [scratch ac_lp_short]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    coogm::tables::write_text [file join $folder deck.sp] $deck
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b deck.sp 2>@1} output
+    cd $here
+    list [dict exists [printed $output] f0_mhz] [dict exists [printed $output] q] [dict exists [printed $output] gain_dc_db]
+} -result {0 0 0}
+
+# the small-signal model's solver
+
+test sizer-7.1 {an RC low-pass in the model has its pole where 1 / (2 pi R C) puts it} -body {
+    set circuit [coogm::model::circuit {out} {in {1.0 0.0} gnd {0.0 0.0}}]
+    set circuit [coogm::model::conductance $circuit in out 1e-3]
+    set circuit [coogm::model::capacitor $circuit out gnd 1e-9]
+    set value [dict get [coogm::model::solve $circuit [expr {1 / (2 * acos(-1) * 1e3 * 1e-9)}]] out]
+    list [format %.6f [coogm::model::magnitude $value]] [format %.4f [expr {[coogm::model::phase $value] * 180 / acos(-1)}]]
+} -result {0.707107 -45.0000}
+
+test sizer-7.2 {a common-source stage in the model gains -gm / gds} -body {
+    set circuit [coogm::model::circuit {out} {in {1.0 0.0} gnd {0.0 0.0}}]
+    set circuit [coogm::model::mos $circuit out in gnd gnd {gm 1e-3 gmb 0 gds 1e-5 cgg 0 cgd 0 cgs 0 cdd 0}]
+    format %.6f [lindex [dict get [coogm::model::solve $circuit 1] out] 0]
+} -result {-100.000000}
+
+test sizer-7.3 {a node with nothing on it makes the model singular} -body {
+    set circuit [coogm::model::circuit {out loose} {in {1.0 0.0} gnd {0.0 0.0}}]
+    set circuit [coogm::model::conductance $circuit in out 1e-3]
+    refusal {coogm::model::solve $circuit 1e3}
+} -result {the small-signal model is singular at node loose}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* buffer gain W/Z at 100 Hz and in band, and its -3 dB frequency, on 1.24 pF
+* buffer gain W/Z at 100 Hz and in band, its phase in band against 100 Hz, and its -3 dB frequency, on 1.24 pF
 VDD vdd 0 {supply}
 VREF vref 0 {supply/2}
 IBUF vdd ibuf_sense {ibuf}
@@ -23,11 +23,16 @@ foreach buffer 2 1
   meas ac gain_band find gain at=2meg
   let corner = gain_band / sqrt(2)
   meas ac pole_hz when gain=$&corner fall=last
+  let phase = cph(v(w$buffer) / v(z$buffer)) * 180 / pi
+  meas ac phase_dc find phase at=100
+  meas ac phase_band find phase at=2meg
+  let lag = phase_band - phase_dc
   let change = 100 * (gain_band / gain_dc - 1)
   echo "measure buffer_{$buffer}_gain_dc $&gain_dc"
   echo "measure buffer_{$buffer}_gain_band $&gain_band"
   echo "measure buffer_{$buffer}_band_change_pct $&change"
   echo "measure buffer_{$buffer}_pole_hz $&pole_hz"
+  echo "measure buffer_{$buffer}_phase_band_deg $&lag"
 end
 echo "bench done"
 .endc

@@ -9,3 +9,4 @@ package ifneeded coogm::behavioural 0.1 [list source [file join $dir behavioural
 package ifneeded coogm::buffer 0.1 [list source [file join $dir buffer.tcl]]
 package ifneeded coogm::sizer 0.1 [list source [file join $dir sizer.tcl]]
 package ifneeded coogm::netlist 0.1 [list source [file join $dir netlist.tcl]]
+package ifneeded coogm::model 0.1 [list source [file join $dir model.tcl]]

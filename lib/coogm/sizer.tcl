@@ -1,11 +1,13 @@
 package provide coogm::sizer 0.1
 package require coogm::tables
 package require coogm::limits
+package require coogm::model
+package require coogm::kit
 
 namespace eval coogm::sizer {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable spec_file [file join $root specs vdiba.tcl]
-    variable sizing_file [file join $root build sizing vdiba.tcl]
+    variable spec_file [file join $root specs vdiba_biquad.tcl]
+    variable sizing_file [file join $root build sizing vdiba_biquad.tcl]
 
     # rules of the architecture: gm/ID floors, loop gain, saturation margin,
     # signal trough and A2's common-mode step in V, buffer current as a fraction
@@ -40,10 +42,17 @@ proc coogm::sizer::read_spec {path} {
         interp delete $child
     }
 
-    foreach key {{ota gm} {buffers buffer_2} {buffers buffer_1} f0 supply_current {loads buffer_2} {loads buffer_1}
-            {bias ibuf} {bias unit w} {bias unit l} {bias unit fingers} {bias gate buffer_2} {bias gate buffer_1}
-            {bias current} {choices tail_ratio} {choices tail_length} {choices tail_gm_id} {choices pair_lengths}
-            {choices pair_finger} {choices mirror_finger}} {
+    set keys {{buffers buffer_2} {buffers buffer_1} f0 supply_current {loads buffer_2} {loads buffer_1}
+        {bias ibuf} {bias unit w} {bias unit l} {bias unit fingers} {bias gate_units buffer_2} {bias gate_units buffer_1}
+        {bias current} {capacitors side} {choices tail_ratio} {choices tail_length} {choices tail_gm_id}
+        {choices pair_lengths} {choices pair_finger} {choices mirror_finger}}
+    if {[dict exists $spec biquad]} {
+        set keys [list {biquad f0} {biquad q} {noise limit} {noise low} {noise high} {rows f0_nominal} {rows q} \
+            {estimate ota_excess} {estimate pmos_gamma} {estimate flicker} {estimate bias} {estimate margin} {*}$keys]
+    } else {
+        set keys [list {ota gm} {*}$keys]
+    }
+    foreach key $keys {
         if {[catch {dict get $spec {*}$key} value]} {
             error "$path: the spec has no [join $key .]"
         }
@@ -52,6 +61,9 @@ proc coogm::sizer::read_spec {path} {
                 error "$path: [join $key .] must be a positive number, got '$value'"
             }
         }
+    }
+    if {[dict exists $spec biquad] && [catch {dict get $spec rows gain_dc_db} value]} {
+        error "$path: the spec has no rows.gain_dc_db"
     }
     if {[dict get $spec bias unit fingers] != int([dict get $spec bias unit fingers])} {
         error "$path: bias.unit.fingers must be a whole number"
@@ -77,6 +89,19 @@ proc coogm::sizer::diode {corner type l current w} {
         set vgs [dict get $row vgs]
     }
     error "the diode at $corner does not settle"
+}
+
+# the drain area of a device of w um in fingers over that of single fingers,
+# as the kit's subcircuit sets AD: shared diffusions for an even count
+proc coogm::sizer::junction {device} {
+    set kit [coogm::kit::load ihp-sg13g2]
+    set z1 [dict get $kit diffusion z1]
+    set z2 [dict get $kit diffusion z2]
+    set count [dict get $device fingers]
+    if {$count % 2 == 0} {
+        return [expr {$z2 / 2.0 / $z1}]
+    }
+    return [expr {($z1 + ($count - 1) / 2.0 * $z2) / ($count * $z1)}]
 }
 
 # the operating figures that the report keeps of a device row
@@ -129,7 +154,7 @@ proc coogm::sizer::buffers {sizing corner vdd {out_shift 0} {w1_shift 0}} {
     set result [dict create vref $vref out $out z2 $z2 t1 $t1 w1 $w1 z1 $z1 vg2 $vg2 vg1 $vg1]
     foreach name {buffer_2 buffer_1} m5 [list $m5_2 $m5_1] m6 [list $m6_2 $m6_1] replica [list $replica_2 $replica_1] {
         set units [dict get $sizing units $name]
-        dict set result $name [dict create units $units current [expr {$units * [dict get $m6 ids]}] \
+        dict set result $name [dict create units $units junction [junction $unit] current [expr {$units * [dict get $m6 ids]}] \
             copy [expr {$units * $ibuf}] m5 $m5 m6 $m6 replica $replica \
             beta_dc [expr {[dict get $m5 gm] / ([dict get $m6 gm] + [dict get $m5 gds] + [dict get $m6 gds])}] \
             gm_id [expr {[dict get $m5 gm] / [dict get $m5 ids]}]]
@@ -153,8 +178,9 @@ proc coogm::sizer::buffer_gain {buffer gate load f} {
     set gm6 [expr {$units * [dict get $m6 gm]}]
     set gds6 [expr {$units * [dict get $m6 gds]}]
     set miller [expr {$units * [dict get $m5 cgd]}]
-    set drain_5 [expr {$units * ([dict get $m5 cdd] - [dict get $m5 cgd])}]
-    set drain_6 [expr {$units * ([dict get $m6 cdd] - [dict get $m6 cgd])}]
+    set shared [dict get $buffer junction]
+    set drain_5 [expr {$units * $shared * ([dict get $m5 cdd] - [dict get $m5 cgd])}]
+    set drain_6 [expr {$units * $shared * ([dict get $m6 cdd] - [dict get $m6 cgd])}]
     set gate_w [expr {$units * ([dict get $m6 cgg] - [dict get $m6 cgd])}]
     set gate_other [expr {$gate + $units * [dict get $m6 cgd] + [dict get $replica cgg]}]
     set k [expr {$f == 0 ? 0.0 : $gate_w / ($gate_w + $gate_other)}]
@@ -226,7 +252,8 @@ proc coogm::sizer::ota {sizing corner vdd common out ib} {
         source $source diode_level $diode_level tail_current [dict get $tail_row ids] nb $vnb \
         trough_margin [expr {$trough - [dict get $tail_row vdsat]}] \
         devices [dict create pair [summary $pair_out] pair_diode [summary $pair_diode] load [summary $load_row] \
-            mirror [summary $mirror_out] tail [summary $tail_row] reference [summary $reference_row]]]
+            mirror [summary $mirror_out] tail [summary $tail_row] reference [summary $reference_row]] \
+        rows [dict create plus $pair_diode minus $pair_out load_diode $load_row load_out $mirror_out tail $tail_row]]
 }
 
 # every figure of the sized VDIBA at one corner, in both of its roles
@@ -259,7 +286,7 @@ proc coogm::sizer::evaluate {sizing corner} {
 
     set f0 [dict get $sizing f0]
     foreach buffer {buffer_2 buffer_1} {
-        set gate [dict get $sizing gate $buffer]
+        set gate [mim [dict get $sizing capacitors gate_$buffer] [dict get $sizing capacitors side] $corner]
         set reader [expr {$buffer eq "buffer_2" ? $a1 : $a2}]
         set load [expr {[dict get $sizing loads $buffer] + [dict get $reader gate]}]
         set band [buffer_gain [dict get $levels $buffer] $gate $load $f0]
@@ -367,8 +394,12 @@ proc coogm::sizer::candidate {spec corners pair_l gm_id} {
     # buffer units: the bias's finger at IBUF, counted for each buffer's gm
     set unit [dict get $spec bias unit]
     set ibuf [dict get $spec bias ibuf]
-    set sizing [dict create f0 [dict get $spec f0] loads [dict get $spec loads] gate [dict get $spec bias gate] \
+    set sizing [dict create f0 [dict get $spec f0] loads [dict get $spec loads] \
         supply_limit [dict get $spec supply_current] bias_current [dict get $spec bias current]]
+    dict set sizing capacitors side [dict get $spec capacitors side]
+    foreach buffer {buffer_2 buffer_1} {
+        dict set sizing capacitors gate_$buffer [dict get $spec bias gate_units $buffer]
+    }
     dict set sizing devices unit [dict create type pmos w [dict get $unit w] l [dict get $unit l] fingers [dict get $unit fingers]]
     dict set sizing currents ibuf $ibuf
     set m5 [row $name pmos [dict get $unit l] [expr {$vdd - $vref}] 0 id_w [expr {$ibuf / [dict get $unit w]}] [dict get $unit w]]
@@ -408,6 +439,8 @@ proc coogm::sizer::candidate {spec corners pair_l gm_id} {
         fingers [expr {$ratio * [dict get $reference fingers]}] w [expr {round(100.0 * $ratio * [dict get $reference w]) / 100.0}]]
     dict set sizing devices [dict merge [dict get $sizing devices] [dict create pair $pair load $load tail $tail reference $reference]]
     dict set sizing choices [dict create pair_gm_id $gm_id pair_l $pair_l tail_ratio $ratio]
+    dict set sizing pair_current $pair_current
+    dict set sizing gm_target $target
 
     dict set sizing currents ib [expr {2 * $pair_current / $ratio}]
     set sizing [bias_for_gm $sizing $design $target]
@@ -572,6 +605,9 @@ proc coogm::sizer::compact {sizing} {
             }
         }
         dict set values levels target [summary [dict get $values levels target]]
+        foreach role {a1 a2 a2_step} {
+            dict unset values $role rows
+        }
         dict set sizing corners $name $values
     }
     return $sizing
@@ -594,7 +630,11 @@ proc coogm::sizer::run {args} {
     set corners [lmap name $names {coogm::limits::find $limits $name}]
 
     set start [clock milliseconds]
-    set sizing [compact [size $spec $corners]]
+    if {[dict exists $spec biquad]} {
+        set sizing [compact [size_biquad $spec $corners]]
+    } else {
+        set sizing [compact [size $spec $corners]]
+    }
     dict set sizing seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     dict set sizing spec [file normalize [dict get $options -spec]]
 
@@ -670,4 +710,357 @@ proc coogm::sizer::gm_error {corner log {path ""}} {
     }
     set predicted [expr {1e6 * [dict get $sizing corners $corner a1 gm]}]
     return [format "predict_error_pct = %.4f" [expr {100.0 * ($predicted / $simulated - 1)}]]
+}
+
+# the capacitance of a number of cap_cmim units at a corner: area and
+# perimeter terms of the kit's model, its corner factor and temperature terms
+proc coogm::sizer::mim {units side corner} {
+    set kit [coogm::kit::load ihp-sg13g2]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    set scale [dict get $kit mim corners $cap]
+    set area [expr {$side * $side * [dict get $kit mim area_ff_um2] * $scale}]
+    set edge [expr {4 * $side * [dict get $kit mim perimeter_ff_um]}]
+    set t [expr {[dict get $corner temp] - 27.0}]
+    set drift [expr {1 + [dict get $kit mim tc1] * $t + [dict get $kit mim tc2] * $t * $t}]
+    return [expr {$units * ($area + $edge) * 1e-15 * $drift}]
+}
+
+# the biquad's small-signal circuit at one corner from the VDIBA figures of
+# that corner, with VIN3 driven and VIN1, VIN2 at AC ground; held_gates puts
+# VG1 and VG2 on AC ground, as the servos hold them far under their unity gain
+proc coogm::sizer::biquad_circuit {sizing figures corner held_gates} {
+    set unknowns {out z1 w1 z2 s1 d1 s2 d2}
+    set held {vin3 {1.0 0.0}}
+    foreach node {gnd vdd nb vin1 vin2} {
+        dict set held $node {0.0 0.0}
+    }
+    if {$held_gates} {
+        dict set held vg1 {0.0 0.0}
+        dict set held vg2 {0.0 0.0}
+    } else {
+        lappend unknowns vg1 vg2
+    }
+    set circuit [coogm::model::circuit $unknowns $held]
+
+    # the OTAs: A1 from VIN3 and OUT into z1, A2 from w1 and z2 into z2
+    set devices [dict get $sizing devices]
+    foreach name {pair load tail unit} {
+        set $name [junction [dict get $devices $name]]
+    }
+    foreach role {a1 a2} plus {vin3 w1} minus {out z2} z {z1 z2} source {s1 s2} diode {d1 d2} {
+        set rows [dict get $figures $role rows]
+        set circuit [coogm::model::mos $circuit $diode $plus $source gnd [dict get $rows plus] 1 $pair]
+        set circuit [coogm::model::mos $circuit $z $minus $source gnd [dict get $rows minus] 1 $pair]
+        set circuit [coogm::model::mos $circuit $diode $diode vdd vdd [dict get $rows load_diode] 1 $load]
+        set circuit [coogm::model::mos $circuit $z $diode vdd vdd [dict get $rows load_out] 1 $load]
+        set circuit [coogm::model::mos $circuit $source nb gnd gnd [dict get $rows tail] 1 $tail]
+    }
+
+    # the buffers, each M6 in its own well on W, and their gates' capacitors
+    set side [dict get $sizing capacitors side]
+    foreach buffer {buffer_1 buffer_2} z {z1 z2} w {w1 out} gate {vg1 vg2} {
+        set levels [dict get $figures levels $buffer]
+        set units [dict get $levels units]
+        set circuit [coogm::model::mos $circuit $w $z vdd vdd [dict get $levels m5] $units $unit]
+        set circuit [coogm::model::mos $circuit gnd $gate $w $w [dict get $levels m6] $units $unit]
+        set circuit [coogm::model::capacitor $circuit $gate gnd [dict get $levels replica cgg]]
+        set circuit [coogm::model::capacitor $circuit $gate gnd \
+            [mim [dict get $sizing capacitors gate_$buffer] $side $corner]]
+    }
+
+    # C1 and C2 with their top plates on the z nodes, and OUT's load
+    set circuit [coogm::model::capacitor $circuit z1 vin1 [mim [dict get $sizing capacitors c1] $side $corner]]
+    set circuit [coogm::model::capacitor $circuit z2 vin2 [mim [dict get $sizing capacitors c2] $side $corner]]
+    return [coogm::model::capacitor $circuit out gnd [dict get $sizing loads buffer_2]]
+}
+
+# OUT over VIN3 of the model at frequency f
+proc coogm::sizer::response {sizing figures corner f} {
+    set held [expr {$f < 1e4}]
+    return [dict get [coogm::model::solve [biquad_circuit $sizing $figures $corner $held] $f] out]
+}
+
+# f0 where the LP phase lies 90 degrees from its phase at 1 kHz, Q as the
+# gain there over the gain at 1 kHz, and that gain in dB
+proc coogm::sizer::lp_figures {sizing figures corner} {
+    set reference [response $sizing $figures $corner 1e3]
+    set start [coogm::model::phase $reference]
+    set quarter [expr {acos(0)}]
+    set low 1e5
+    set high 2e7
+    foreach end {low high} {
+        set lag [expr {$start - [coogm::model::phase [response $sizing $figures $corner [set $end]]]}]
+        if {$lag < 0} {
+            set lag [expr {$lag + 4 * $quarter}]
+        }
+        set $end.lag $lag
+    }
+    if {${low.lag} >= $quarter || ${high.lag} <= $quarter} {
+        error "the LP phase at [dict get $corner name] does not pass 90 degrees between 100 kHz and 20 MHz"
+    }
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set lag [expr {$start - [coogm::model::phase [response $sizing $figures $corner $middle]]}]
+        if {$lag < 0} {
+            set lag [expr {$lag + 4 * $quarter}]
+        }
+        if {$lag < $quarter} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high / $low < 1 + 1e-7} {
+            break
+        }
+    }
+    set f0 [expr {sqrt($low * $high)}]
+    set gain [coogm::model::magnitude $reference]
+    set peak [coogm::model::magnitude [response $sizing $figures $corner $f0]]
+    return [dict create f0 $f0 q [expr {$peak / $gain}] gain_dc_db [expr {20 * log10($gain)}]]
+}
+
+# the VDIBA figures and the LP figures at one corner with IB1 = IB2 = ib
+proc coogm::sizer::at_bias {sizing corner ib} {
+    dict set sizing currents ib $ib
+    set figures [evaluate $sizing $corner]
+    set supply [expr {2 * $ib + [dict get $figures a1 tail_current] + [dict get $figures a2 tail_current]
+        + [dict get $figures levels buffer_2 current] + [dict get $figures levels buffer_1 current]
+        + [dict get $sizing bias_current]}]
+    dict set figures supply_current $supply
+    return [dict create figures $figures lp [lp_figures $sizing $figures $corner]]
+}
+
+# the IB that puts the model's f0 at a frequency at one corner, by secant steps in log IB
+proc coogm::sizer::bias_for_f0 {sizing corner f0 {ib ""}} {
+    if {$ib eq ""} {
+        set ib [dict get $sizing currents ib]
+    }
+    set result [at_bias $sizing $corner $ib]
+    set error [expr {log([dict get $result lp f0] / $f0)}]
+    set previous [list $ib $error]
+    set ib [expr {$ib * exp(-1.6 * $error)}]
+    for {set step 0} {$step < 12} {incr step} {
+        set result [at_bias $sizing $corner $ib]
+        set error [expr {log([dict get $result lp f0] / $f0)}]
+        if {abs($error) < 1e-5} {
+            return [list $ib $result]
+        }
+        lassign $previous last last_error
+        if {$error == $last_error} {
+            break
+        }
+        set next [expr {exp(log($ib) - $error * (log($ib) - log($last)) / ($error - $last_error))}]
+        set previous [list $ib $error]
+        set ib [expr {min(4 * $ib, max($ib / 4, $next))}]
+    }
+    error "no IB puts f0 at [format %.4g $f0] Hz at [dict get $corner name]; the last gave [format %.4g [dict get $result lp f0]] Hz"
+}
+
+# C2 of the first noise estimate: each OTA as kT/C times the budget's excess
+# factor with C1 = C2 / Q^2, buffer 2's thermal noise flat from f0 to the
+# band's top, buffer 1's over the band-pass's noise bandwidth, and the
+# budget's flicker and bias shares, all within the margin of the limit
+proc coogm::sizer::first_c2 {spec} {
+    set kt [expr {1.380649e-23 * 300.15}]
+    set pi 3.141592653589793
+    set f0 [dict get $spec biquad f0]
+    set q [dict get $spec biquad q]
+    set estimate [dict get $spec estimate]
+    set gamma [dict get $estimate pmos_gamma]
+    set buffer_2 [expr {4 * $kt * $gamma * 2 / [dict get $spec buffers buffer_2] * ([dict get $spec noise high] - $f0)}]
+    set buffer_1 [expr {4 * $kt * $gamma * 2 / [dict get $spec buffers buffer_1] * $pi / 2 * $f0 / $q}]
+    set target [expr {[dict get $spec noise limit] * [dict get $estimate margin]}]
+    set left [expr {$target * $target - $buffer_2 - $buffer_1 - [dict get $estimate flicker] ** 2 - [dict get $estimate bias] ** 2}]
+    if {$left <= 0} {
+        error "lp_noise: the buffers, flicker and bias alone come to [format %.1f [expr {1e6 * sqrt($target * $target - $left)}]] uV against [format %.1f [expr {1e6 * $target}]] uV"
+    }
+    return [expr {$kt * [dict get $estimate ota_excess] * (1 + $q * $q) / $left}]
+}
+
+# the rows that the LP predictions miss at a corner, each as {row words value}
+proc coogm::sizer::row_misses {spec name nominal tuned design} {
+    set misses {}
+    set rows [dict get $spec rows]
+    set checks [list q [dict get $nominal lp q] gain_dc_db [dict get $nominal lp gain_dc_db]]
+    if {$design} {
+        lappend checks f0_nominal [dict get $nominal lp f0]
+    }
+    foreach {row value} $checks {
+        lassign [dict get $rows $row] low high
+        if {$value < $low || $value > $high} {
+            lappend misses [list lp_$row "the $row at $name is [format %.4g $value] against $low to $high" $value]
+        }
+    }
+    foreach {label result} [list nominal $nominal tuned $tuned] {
+        set supply [dict get $result figures supply_current]
+        if {$supply > [dict get $spec supply_current]} {
+            lappend misses [list supply_current "the supply current at $name, $label bias, is [format %.1f [expr {1e6 * $supply}]] uA" $supply]
+        }
+    }
+    return $misses
+}
+
+# C1 units for the target Q at the design corner, with IB set there for f0;
+# Q falls as the square root of C1. Returns the sizing with c1 and ib set.
+proc coogm::sizer::predistort {sizing design f0 q} {
+    set c1 [dict get $sizing capacitors c1]
+    set tried {}
+    for {set step 0} {$step < 6} {incr step} {
+        dict set sizing capacitors c1 $c1
+        lassign [bias_for_f0 $sizing $design $f0] ib result
+        dict set tried $c1 [list $ib [dict get $result lp q] [dict get $result figures a1 gm]]
+        set next [expr {max(1, int(round($c1 * ([dict get $result lp q] / $q) ** 2)))}]
+        if {[dict exists $tried $next]} {
+            break
+        }
+        set c1 $next
+    }
+    set c1 [lindex [lsort -real -index 1 [lmap {units values} $tried {
+        list $units [expr {abs([lindex $values 1] - $q)}]
+    }]] 0 0]
+    dict set sizing capacitors c1 $c1
+    lassign [dict get $tried $c1] ib - gm
+    dict set sizing currents ib $ib
+    dict set sizing gm $gm
+    return $sizing
+}
+
+# A2's offsets at every corner, at the nominal IB and at each corner's tuned IB
+proc coogm::sizer::range_offsets {sizing corners tuned} {
+    set offsets {}
+    foreach corner $corners {
+        foreach ib [list [dict get $sizing currents ib] [dict get $tuned [dict get $corner name]]] {
+            dict set sizing currents ib $ib
+            lappend offsets [a2_offset $sizing $corner]
+        }
+    }
+    return $offsets
+}
+
+# the load's width over the tuning range: A2's offsets, which move buffer 1,
+# centred between the largest and the least over every corner at the nominal
+# and at the tuned bias
+proc coogm::sizer::load_over_range {sizing corners tuned} {
+    set pair_current [dict get $sizing pair_current]
+    set unit [dict get $sizing devices unit]
+    set ibuf [dict get $sizing currents ibuf]
+    set choices [dict get $sizing spec_choices]
+    set scale [dict get $sizing choices load_scale]
+    set previous ""
+    for {set step 0} {$step < 6} {incr step} {
+        dict set sizing devices load [load_size $pair_current $unit $ibuf $choices $scale]
+        set offsets [range_offsets $sizing $corners $tuned]
+        set centre [expr {([tcl::mathfunc::max {*}$offsets] + [tcl::mathfunc::min {*}$offsets]) / 2.0}]
+        if {abs($centre) < 2e-5} {
+            break
+        }
+        if {$previous eq ""} {
+            set next [expr {$scale * 1.1}]
+        } else {
+            lassign $previous last last_centre
+            if {$centre == $last_centre} {
+                break
+            }
+            set next [expr {$scale - $centre * ($scale - $last) / ($centre - $last_centre)}]
+        }
+        set previous [list $scale $centre]
+        set scale [expr {min(2.0, max(0.6, $next))}]
+    }
+    dict set sizing devices load [load_size $pair_current $unit $ibuf $choices $scale]
+    dict set sizing choices load_scale $scale
+    dict set sizing range_offsets [range_offsets $sizing $corners $tuned]
+    return $sizing
+}
+
+# size the biquad: C2 from the first noise estimate, the VDIBA for the gm that
+# the ideal equations ask, then C1 predistorted so that the model's Q is the
+# target at the design corner with IB set for f0 there; the VDIBA is sized
+# again for the gm that this IB gives, until the two agree within 1 %, and its
+# load is then set over the tuning range. Last, the predictions at every
+# corner at the nominal bias and at the bias that gives f0.
+proc coogm::sizer::size_biquad {spec corners} {
+    set design [design_corner $corners]
+    set side [dict get $spec capacitors side]
+    set unit [mim 1 $side $design]
+    set f0 [dict get $spec biquad f0]
+    set q [dict get $spec biquad q]
+    set c2 [expr {int(ceil([first_c2 $spec] / $unit - 1e-9))}]
+
+    set best ""
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        set c1 [expr {max(1, int(round($c2 / ($q * $q))))}]
+        set gm [expr {2 * 3.141592653589793 * $f0 * $unit * sqrt($c1 * $c2)}]
+        set step_spec [dict replace $spec ota [dict create gm $gm]]
+        for {set round 0} {$round < 4} {incr round} {
+            set sizing [size $step_spec $corners]
+            dict set sizing capacitors c2 $c2
+            dict set sizing capacitors c1 $c1
+            set sizing [predistort $sizing $design $f0 $q]
+            set c1 [dict get $sizing capacitors c1]
+            set change [expr {[dict get $sizing gm] / [dict get $step_spec ota gm] - 1}]
+            if {abs($change) < 0.01} {
+                break
+            }
+            # the next round keeps the chosen pair and asks for the gm that f0 needs
+            dict set step_spec ota gm [dict get $sizing gm]
+            dict set step_spec choices pair_lengths [dict get $sizing choices pair_l]
+            set coogm::sizer::pair_gm_ids [list [dict get $sizing choices pair_gm_id]]
+        }
+        set coogm::sizer::pair_gm_ids {18 20 22 24 26}
+
+        # the load over the tuning range, then C1 and IB again for it
+        set tuned {}
+        foreach corner $corners {
+            dict set tuned [dict get $corner name] [lindex [bias_for_f0 $sizing $corner $f0] 0]
+        }
+        dict set sizing spec_choices [dict get $spec choices]
+        set sizing [load_over_range $sizing $corners $tuned]
+        set sizing [predistort $sizing $design $f0 $q]
+        set ib [dict get $sizing currents ib]
+
+        # the predictions and the VDIBA's rules again at the nominal bias
+        set predictions {}
+        set figures {}
+        set misses {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set nominal [at_bias $sizing $corner $ib]
+            lassign [bias_for_f0 $sizing $corner $f0 $ib] tuned_ib tuned
+            dict set figures $name [dict get $nominal figures]
+            dict set predictions $name [dict create nominal [dict get $nominal lp] \
+                nominal_supply [dict get $nominal figures supply_current] tuned_ib $tuned_ib tuned [dict get $tuned lp] \
+                tuned_supply [dict get $tuned figures supply_current] \
+                tuned_buffers [dict create buffer_2 [dict get $tuned figures levels buffer_2 current] \
+                    buffer_1 [dict get $tuned figures levels buffer_1 current]]]
+            lappend misses {*}[row_misses $spec $name $nominal $tuned [expr {$name eq [dict get $design name]}]]
+            lappend misses {*}[misses $sizing [dict get $nominal figures] $corner]
+            foreach buffer {buffer_2 buffer_1} {
+                set copy [dict get $tuned figures levels $buffer copy]
+                set error [expr {[dict get $tuned figures levels $buffer current] / $copy - 1}]
+                if {abs($error) > [dict get $coogm::sizer::rules buffer_copy]} {
+                    lappend misses [list buffer_current "$buffer at $name, tuned bias, runs [format %+.2f [expr {100 * $error}]] % off its copy" $error]
+                }
+            }
+        }
+        dict unset sizing spec_choices
+        dict set sizing corners $figures
+        dict set sizing predictions $predictions
+        dict set sizing capacitors c1_f [mim [dict get $sizing capacitors c1] $side $design]
+        dict set sizing capacitors c2_f [mim $c2 $side $design]
+        dict set sizing biquad [dict get $spec biquad]
+        set rows [lsearch -all -inline -regexp -index 0 $misses {^(lp_|supply_current)}]
+        dict set sizing misses [lmap miss $misses {lindex $miss 1}]
+        if {[llength $rows] == 0} {
+            return $sizing
+        }
+        if {$best eq "" || [llength $rows] < [llength [lindex $best 1]]} {
+            set best [list $c2 $rows]
+        }
+        if {[lsearch -index 0 $rows supply_current] >= 0} {
+            break
+        }
+        incr c2 2
+    }
+    lassign $best c2 rows
+    error "[lindex $rows 0 0]: no C2 meets every row; with $c2 units of C2: [join [lmap miss $rows {lindex $miss 1}] {; }]"
 }

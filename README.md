@@ -6,13 +6,13 @@ coogm sizes gm-C filters on IHP SG13G2 at 1.2 V. It is written in Tcl and drives
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default specification: draws every layout that exists, builds the device tables, sizes the VDIBA, writes its netlist and runs sign-off |
+| `make` | the main job on the default specification: draws every layout that exists, builds the device tables, sizes the biquad, writes its netlists and runs sign-off |
 | `make test` | the unit tests in tests/, then `make signoff` |
 | `make tables` | the gm/ID, ft and noise tables of both lv devices at every corner of the limits, in build/tables |
 | `make behavioural` | the ideal VDIBA biquad in ngspice against the pole equations, all five functions |
 | `make buffer` | the inverting buffers and their servo-held bias, every bench at every corner of the limits |
-| `make sizing netlist` | one VDIBA sized from the tables at every corner, and its netlist in build/netlist |
-| `make netlist-copy` | the committed netlist/vdiba.spice and benches/gm_ota.sp renewed from build/netlist |
+| `make sizing netlist` | the biquad and its VDIBA sized from the tables at every corner, and the netlists and signoff decks in build/netlist |
+| `make netlist-copy` | the committed netlists in netlist/ and generated decks in benches/ renewed from build/netlist |
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints signoff/pending and ends with a line `N passed, N failed`.
 
@@ -44,12 +44,12 @@ The inverting buffers and their bias are run with
 
 doc/buffer.rst describes the circuit in netlist/buffer.spice, the rules it is held to and its results at each corner.
 
-The VDIBA is sized and written with
+The biquad and its VDIBA are sized and written with
 
     bin/coogm size [-spec FILE] [-out FILE] [-limits FILE] [-corners NAMES] [-tables FOLDER]
     bin/coogm netlist [-sizing FILE] [-out FOLDER]
 
-doc/sizer.rst gives the rules, the sizes, the predictions at each corner beside the simulated figures, and the listed miss.
+The default target is specs/vdiba_biquad.tcl. doc/sizer.rst gives the steps, the rules, the sizes, the predictions at each corner beside the simulated figures, and the listed misses.
 
 Tests that fail today stay in and are listed with their reasons in tests/misses.txt; `make test` prints them and does not count them as failures.
 
