@@ -124,7 +124,7 @@ M5, M6           20/0.5 um, 4 fingers a unit   the replica's finger at 1 uA, gm/
 buffer units     20 (buffer 2), 10 (buffer 1)  560 and 280 uA/V at 28 uA/V a unit
 ===============  ============================  ===================================================
 
-The ideal equations with the same gm, C and beta give f0 2.51 MHz and Q 0.52 at typical: the z-node parasitics and the loop poles take f0 down by a fifth, and the excess phase that the predistortion answers raises Q.
+The ideal bench's circuit (benches/behavioural/biquad.sp) with the same gm, C and beta gives f0 2.510 MHz and Q 0.523 at typical: the z-node parasitics and the loop poles take f0 down by a fifth, and the excess phase that the predistortion answers raises Q.
 
 Results
 -------
@@ -293,7 +293,7 @@ pair gm, tail current, z2, seven corners                op of the DC loop       
 A1's and A2's offsets, typical and fast_hot             OUT - VREF and z2 - w1 in the op   0.15 mV
 DR-5's loop gain, typical and fast_hot                  AC run of the opened loop          10 %
 pair current and width                                  hand calculation at typical        1 %
-f0 and Q at typical                                     the ideal equations                25 %, Q raised
+f0 and Q at typical                                     the ideal bench's circuit          25 %, Q raised
 the solver                                              an RC pole and a common source     exact
 ======================================================  =================================  ===========
 

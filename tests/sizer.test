@@ -1,7 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require coogm::sizer
 package require coogm::buffer
-package require coogm::biquad
 
 set sizing [coogm::sizer::load]
 set limits [coogm::limits::corners]
@@ -72,6 +71,10 @@ test sizer-2.5 {a missing table folder stops} -body {
 test sizer-2.6 {a bias off the grid stops naming the axis} -body {
     size_refusal -spec [file join $root tests cases spec_vdiba.tcl] -limits [file join $root tests cases high_supply.limits.toml]
 } -match glob -result {1 {coogm size: * VDS * V is off the grid, which spans 0.05 to 1.35 V*}}
+
+test sizer-2.7 {a Q window that the predistortion cannot reach stops naming the row and its value} -body {
+    size_refusal -spec [file join $root tests cases spec_high_q.tcl] -corners typical
+} -match glob -result {1 {coogm size: lp_q: no C2 meets every row; with 10 units of C2: the q at typical is 0.7* against 0.8 to 0.9*}}
 
 # the rules, each just inside and just past its limit
 
@@ -381,15 +384,30 @@ test sizer-6.3 {each buffer's phase at 2 MHz against 100 Hz agrees with the size
     set found
 } -result {}
 
-test sizer-6.4 {ac_lp at typical against the ideal equations for the same gm, C and beta: f0 within 25 %, Q raised by the poles} -body {
+# the ideal bench's circuit with the sizer's gm, C and beta at typical, and
+# only its LP measure
+proc ideal_lp {gm1 gm2 c1 c2 beta1 beta2} {
+    set text [coogm::tables::read_text [file join $::root benches behavioural biquad.sp]]
+    set circuit [string range $text 0 [expr {[string first ".control" $text] - 1}]]
+    regsub -line {^\.param gm1=.*$} $circuit ".param gm1=$gm1 gm2=$gm2 c1=$c1 c2=$c2" circuit
+    regsub -line {^\.param beta1=.*$} $circuit ".param beta1=$beta1 beta2=$beta2" circuit
+    append circuit ".control\nset num_threads=1\nac dec 400 1k 100meg\n"
+    append circuit "let gain = mag(v(out))\nlet phase = cph(v(out)) * 180 / pi\n"
+    append circuit "meas ac gain_dc find gain at=1k\nmeas ac phase_dc find phase at=1k\n"
+    append circuit "let quarter = phase_dc - 90\nmeas ac f0 when phase=\$&quarter\nmeas ac peak find gain at=\$&f0\n"
+    append circuit "let f0_mhz = f0 / 1e6\nlet q = peak / gain_dc\nprint f0_mhz q\n.endc\n.end\n"
+    return [printed [ngspice [scratch ideal_lp] $circuit]]
+}
+
+test sizer-6.4 {ac_lp at typical against the ideal bench for the same gm, C and beta: f0 within 25 %, Q raised by the poles} -body {
     set figures [coogm::sizer::evaluate $sizing [coogm::limits::find $limits typical]]
-    set ideal [coogm::biquad::poles [dict create gm1 [dict get $figures a1 gm] gm2 [dict get $figures a2 gm] \
-        c1 [dict get $sizing capacitors c1_f] c2 [dict get $sizing capacitors c2_f] \
-        beta1 [dict get $figures levels buffer_1 beta_dc] beta2 [dict get $figures levels buffer_2 beta_dc]]]
+    set ideal [ideal_lp [dict get $figures a1 gm] [dict get $figures a2 gm] [dict get $sizing capacitors c1_f] \
+        [dict get $sizing capacitors c2_f] [dict get $figures levels buffer_1 beta_dc] [dict get $figures levels buffer_2 beta_dc]]
     set f0 [dict get $lp typical f0_mhz]
     set q [dict get $lp typical q]
-    puts [format "typical    ideal f0 %.4f MHz Q %.4f, ac_lp f0 %.4f MHz Q %.4f" [expr {[dict get $ideal f0] / 1e6}] [dict get $ideal q] $f0 $q]
-    list [expr {abs($f0 / ([dict get $ideal f0] / 1e6) - 1) < 0.25}] [expr {$q > [dict get $ideal q] && $q < 1.5 * [dict get $ideal q]}]
+    puts [format "typical    ideal bench f0 %.4f MHz Q %.4f, ac_lp f0 %.4f MHz Q %.4f" [dict get $ideal f0_mhz] \
+        [dict get $ideal q] $f0 $q]
+    list [expr {abs($f0 / [dict get $ideal f0_mhz] - 1) < 0.25}] [expr {$q > [dict get $ideal q] && $q < 1.5 * [dict get $ideal q]}]
 } -result {1 1}
 
 test sizer-6.5 {the op's VDD current at typical within 2 % of the sum of the sizer's branch currents} -body {

@@ -1,0 +1,30 @@
+# the default target with a Q window of 0.8 to 0.9 that a Q of 0.707 cannot meet
+# the default target: the LP biquad at 2 MHz and Q 0.707, its rows' limits,
+# and what the VDIBA step needs besides its gm, which this step sets
+
+dict set spec biquad {f0 2e6 q 0.707}
+dict set spec supply_current 150e-6
+dict set spec noise {limit 120e-6 low 1e4 high 2e7}
+dict set spec loads {buffer_2 1e-12 buffer_1 0}
+dict set spec rows {f0_nominal {1.8e6 2.2e6} q {0.8 0.9} gain_dc_db {-0.5 0.5}}
+
+# the first noise estimate: each OTA as kT/C times the budget's excess factor,
+# the buffers' thermal noise with the kit's pMOS noise factor, and the budget's
+# flicker and bias shares, all within a margin of the limit
+dict set spec estimate {ota_excess 3.7 pmos_gamma 1.47 flicker 45e-6 bias 10e-6 margin 0.8}
+
+# C1 and C2 in cap_cmim units of this side, as the buffer bias's C_G are
+dict set spec capacitors {side 18.2}
+
+dict set spec buffers {buffer_2 560e-6 buffer_1 280e-6}
+dict set spec f0 2e6
+
+# the landed buffer bias: one M6 finger of the replica per IBUF, its gate capacitors
+# in units, and the current of its bank, sources and servos besides the buffers
+dict set spec bias {ibuf 1e-6 unit {w 20 l 0.5 fingers 4} gate_units {buffer_2 46 buffer_1 24} current 9e-6}
+
+# OTA choices: tail to reference ratio, tail length and gm/ID, the pair lengths
+# tried, and finger widths. Pairs longer than 4 um put over 1.4 pF of gate on
+# OUT and z2 at gm/ID 20 (0.15 pF at L 2 um, 0.66 pF at 4 um, 2.6 pF at 8 um);
+# a tail at gm/ID 20 left its reference diode 14 mV under VDSAT at fast_hot.
+dict set spec choices {tail_ratio 3 tail_length 2 tail_gm_id 14 pair_lengths {2 3 4} pair_finger 5 mirror_finger 5}
