@@ -531,9 +531,12 @@ proc coogm::sizer::predict {sizing corners} {
 # every corner. Where no candidate reaches DR-5's loop gain, the one with the
 # most loop gain that meets every other rule is taken and its shortfall kept
 # under misses; where none meets the other rules, stop with the closest.
-proc coogm::sizer::size {spec corners} {
+proc coogm::sizer::size {spec corners {gm_ids ""}} {
     variable pair_gm_ids
     variable rules
+    if {$gm_ids eq ""} {
+        set gm_ids $pair_gm_ids
+    }
 
     # the buffer density rule at the design corner, before any search
     set design [design_corner $corners]
@@ -550,7 +553,7 @@ proc coogm::sizer::size {spec corners} {
     set fallback ""
     set floor [dict get $rules pair_gm_id]
     foreach pair_l [dict get $spec choices pair_lengths] {
-        foreach gm_id [lmap value $pair_gm_ids {expr {$value >= $floor ? $value : [continue]}}] {
+        foreach gm_id [lmap value $gm_ids {expr {$value >= $floor ? $value : [continue]}}] {
             set where "pair L $pair_l um, gm/ID $gm_id"
             if {[catch {candidate $spec $corners $pair_l $gm_id} sizing]} {
                 set found [list [list reach "$where: $sizing" 0]]
@@ -991,8 +994,9 @@ proc coogm::sizer::size_biquad {spec corners} {
         set c1 [expr {max(1, int(round($c2 / ($q * $q))))}]
         set gm [expr {2 * 3.141592653589793 * $f0 * $unit * sqrt($c1 * $c2)}]
         set step_spec [dict replace $spec ota [dict create gm $gm]]
+        set gm_ids ""
         for {set round 0} {$round < 4} {incr round} {
-            set sizing [size $step_spec $corners]
+            set sizing [size $step_spec $corners $gm_ids]
             dict set sizing capacitors c2 $c2
             dict set sizing capacitors c1 $c1
             set sizing [predistort $sizing $design $f0 $q]
@@ -1004,9 +1008,8 @@ proc coogm::sizer::size_biquad {spec corners} {
             # the next round keeps the chosen pair and asks for the gm that f0 needs
             dict set step_spec ota gm [dict get $sizing gm]
             dict set step_spec choices pair_lengths [dict get $sizing choices pair_l]
-            set coogm::sizer::pair_gm_ids [list [dict get $sizing choices pair_gm_id]]
+            set gm_ids [dict get $sizing choices pair_gm_id]
         }
-        set coogm::sizer::pair_gm_ids {18 20 22 24 26}
 
         # the load over the tuning range, then C1 and IB again for it
         set tuned {}
