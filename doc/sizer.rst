@@ -108,7 +108,7 @@ Circuit
      - VDD VSS IB1 IB2 IBUF VREF VIN1 VIN2 VIN3 OUT
      - A1 (buffer of 10 units) and A2 (20 units), both reference diodes, buffer_bias, C1 from z1 to VIN1 and C2 from z2 to VIN2, top plates on the z nodes
 
-Sizes from ``make sizing`` on the current commit, 141 s on 8 cores:
+Sizes from ``make sizing`` on the current commit, 98 s on 8 cores (the VDIBA step alone, ``-spec tests/cases/spec_vdiba.tcl``, 72 s):
 
 ===============  ============================  ===================================================
 part             size                          reason

@@ -211,13 +211,13 @@ ratio                       0.93
 
 Writing the tables now takes about as long as the sweep (17 s of ngspice and about 20 s of writing for one corner), so the model loads that one process per corner saves no longer show. The build keeps one model load per corner.
 
-Build times on the same machine, with the grid of ten lengths, 15 VDS and 5 VSB points before and the grid above after:
+Build times on the same machine, with the grid of ten lengths, 15 VDS and 5 VSB points and the intrinsic capacitances before, and the grid and columns above after (``bin/coogm characterise``, timed by ``/usr/bin/time``):
 
 =====================================  ========  ========
 build                                  before    after
 =====================================  ========  ========
-one corner, ``-jobs 1``                13.2 s    36.0 s
-all seven corners, ``make tables``     59.0 s    39.0 s
+one corner, ``-jobs 1``                13.2 s    35.6 s
+all seven corners, ``make tables``     59.0 s    37.6 s
 =====================================  ========  ========
 
 The seven-corner build is faster than before although each table has 2.9 times the rows, because each corner's tables are now written by a process of their own instead of one after the other in the parent.

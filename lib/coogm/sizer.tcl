@@ -22,6 +22,17 @@ namespace eval coogm::sizer {
     }
     variable pair_gm_ids {18 20 22 24 26}
     variable folder ""
+    variable kit ""
+}
+
+# the kit, read once: the model asks for its MIM and diffusion figures at
+# every frequency it solves
+proc coogm::sizer::kit {} {
+    variable kit
+    if {$kit eq ""} {
+        set kit [coogm::kit::load ihp-sg13g2]
+    }
+    return $kit
 }
 
 # the spec dict of a spec file, run in a safe interpreter, with every key checked
@@ -94,7 +105,7 @@ proc coogm::sizer::diode {corner type l current w} {
 # the drain area of a device of w um in fingers over that of single fingers,
 # as the kit's subcircuit sets AD: shared diffusions for an even count
 proc coogm::sizer::junction {device} {
-    set kit [coogm::kit::load ihp-sg13g2]
+    set kit [kit]
     set z1 [dict get $kit diffusion z1]
     set z2 [dict get $kit diffusion z2]
     set count [dict get $device fingers]
@@ -718,7 +729,7 @@ proc coogm::sizer::gm_error {corner log {path ""}} {
 # the capacitance of a number of cap_cmim units at a corner: area and
 # perimeter terms of the kit's model, its corner factor and temperature terms
 proc coogm::sizer::mim {units side corner} {
-    set kit [coogm::kit::load ihp-sg13g2]
+    set kit [kit]
     set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
     set scale [dict get $kit mim corners $cap]
     set area [expr {$side * $side * [dict get $kit mim area_ff_um2] * $scale}]
