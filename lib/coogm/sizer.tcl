@@ -954,11 +954,10 @@ proc coogm::sizer::range_offsets {sizing corners tuned} {
 # the load's width over the tuning range: A2's offsets, which move buffer 1,
 # centred between the largest and the least over every corner at the nominal
 # and at the tuned bias
-proc coogm::sizer::load_over_range {sizing corners tuned} {
+proc coogm::sizer::load_over_range {sizing corners tuned choices} {
     set pair_current [dict get $sizing pair_current]
     set unit [dict get $sizing devices unit]
     set ibuf [dict get $sizing currents ibuf]
-    set choices [dict get $sizing spec_choices]
     set scale [dict get $sizing choices load_scale]
     set previous ""
     for {set step 0} {$step < 6} {incr step} {
@@ -1027,8 +1026,7 @@ proc coogm::sizer::size_biquad {spec corners} {
         foreach corner $corners {
             dict set tuned [dict get $corner name] [lindex [bias_for_f0 $sizing $corner $f0] 0]
         }
-        dict set sizing spec_choices [dict get $spec choices]
-        set sizing [load_over_range $sizing $corners $tuned]
+        set sizing [load_over_range $sizing $corners $tuned [dict get $spec choices]]
         set sizing [predistort $sizing $design $f0 $q]
         set ib [dict get $sizing currents ib]
 
@@ -1056,7 +1054,6 @@ proc coogm::sizer::size_biquad {spec corners} {
                 }
             }
         }
-        dict unset sizing spec_choices
         dict set sizing corners $figures
         dict set sizing predictions $predictions
         dict set sizing capacitors c1_f [mim [dict get $sizing capacitors c1] $side $design]
