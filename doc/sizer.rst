@@ -204,13 +204,14 @@ Over signoff's 30 samples at typical (``--samples 30``) f0 ran from 1.948 to 2.0
 The VDIBA in the biquad's DC loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/buffer/vdiba.cir`` and ``benches/buffer/vdiba_loop.cir`` hold both VDIBAs, the reference diodes and the buffer bias in the biquad's DC loop with the capacitors open, at the nominal IB.
+``benches/buffer/vdiba.cir`` and ``benches/buffer/vdiba_loop.cir`` hold both VDIBAs, the reference diodes and the buffer bias in the biquad's DC loop with the capacitors open, at the nominal IB. The figures below come from their runs at the seven corners by ``tclsh tests/sizer.test`` on the sizing above.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - A1, A2 open-loop gain
+     - A1, A2 predicted
+     - A1, A2 simulated
      - loop gain predicted, AC
      - buffer 2 predicted, op (uA)
      - buffer 1 predicted, op (uA)
@@ -219,6 +220,7 @@ The VDIBA in the biquad's DC loop
      - least margin in the op (mV)
    * - typical
      - 35.3, 26.2
+     - 35.6, 26.3
      - 33.00, 33.29
      - 20.12, 20.23
      - 10.18, 10.24
@@ -227,30 +229,34 @@ The VDIBA in the biquad's DC loop
      - 173.9
    * - slow_hot
      - 27.0, 20.6
-     - 25.11
+     - 27.4, 20.8
+     - 25.11, 25.49
      - 20.16, 20.18
      - 10.09, 10.20
-     -
-     -
+     - +0.343, +0.368
+     - +0.218, +0.234
      - 108.8
    * - slow_cold
      - 38.3, 33.1
-     - 36.21
+     - 38.6, 33.2
+     - 36.21, 36.54
      - 20.15, 19.93
      - 10.02, 10.27
-     -
-     -
+     - +0.197, +0.221
+     - +0.174, +0.167
      - 95.4, A1's tail
    * - fast_cold
      - 42.7, 29.9
-     - 39.69
+     - 43.0, 30.0
+     - 39.69, 39.98
      - 20.09, 20.37
      - 10.36, 10.33
-     -
-     -
+     - +0.118, +0.121
+     - -0.006, +0.011
      - 189.8
    * - fast_hot
      - 22.5, 15.3
+     - 23.2, 15.9
      - 20.20, 20.98
      - 20.13, 20.65
      - 10.43, 10.30
@@ -259,22 +265,24 @@ The VDIBA in the biquad's DC loop
      - 26.4, A1's load diode
    * - slow_fast
      - 35.7, 26.0
-     - 33.36
+     - 36.0, 26.2
+     - 33.36, 33.67
      - 20.13, 20.19
      - 10.20, 10.32
-     -
-     -
+     - +0.217, +0.229
+     - +0.092, +0.104
      - 173.5
    * - fast_slow
      - 34.8, 26.4
-     - 32.59
+     - 35.1, 26.5
+     - 32.59, 32.87
      - 20.11, 20.28
      - 10.16, 10.17
-     -
-     -
+     - +0.179, +0.187
+     - +0.080, +0.097
      - 154.6
 
-The loop gain and the offsets were simulated at typical and fast_hot only. The least margin is that of the devices of both VDIBAs and both reference diodes.
+A1's simulated gain is v(z1) over v(minus) in the opened loop, and A2's follows from its closed gain z2 / w1 there, A2 / (1 + A2). The offsets come from the op: A1's as OUT - VREF, A2's as z2 - w1. The least margin is that of the devices of both VDIBAs and both reference diodes.
 
 Second opinions
 ~~~~~~~~~~~~~~~
