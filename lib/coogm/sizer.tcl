@@ -468,7 +468,6 @@ proc coogm::sizer::candidate {spec corners pair_l gm_id} {
         }
     }
     lassign $worst corner offset
-    set scale 1.0
     set previous [list 1.0 $offset]
     set scale 1.05
     for {set step 0} {$step < 8 && abs($offset) > 1e-5} {incr step} {
@@ -522,6 +521,14 @@ proc coogm::sizer::bias_for_gm {sizing design target} {
     return $sizing
 }
 
+# the VDD current of one corner's figures: both reference currents, both
+# tails, both buffers and the bias's own current
+proc coogm::sizer::supply {sizing figures} {
+    return [expr {2 * [dict get $sizing currents ib] + [dict get $figures a1 tail_current]
+        + [dict get $figures a2 tail_current] + [dict get $figures levels buffer_2 current]
+        + [dict get $figures levels buffer_1 current] + [dict get $sizing bias_current]}]
+}
+
 # the figures of a sizing at every corner, with the supply current
 proc coogm::sizer::predict {sizing corners} {
     set figures {}
@@ -529,10 +536,7 @@ proc coogm::sizer::predict {sizing corners} {
         if {[catch {evaluate $sizing $corner} values]} {
             error "corner [dict get $corner name]: $values"
         }
-        set supply [expr {2 * [dict get $sizing currents ib] + [dict get $values a1 tail_current]
-            + [dict get $values a2 tail_current] + [dict get $values levels buffer_2 current]
-            + [dict get $values levels buffer_1 current] + [dict get $sizing bias_current]}]
-        dict set values supply_current $supply
+        dict set values supply_current [supply $sizing $values]
         dict set figures [dict get $corner name] $values
     }
     return $figures
@@ -837,10 +841,7 @@ proc coogm::sizer::lp_figures {sizing figures corner} {
 proc coogm::sizer::at_bias {sizing corner ib} {
     dict set sizing currents ib $ib
     set figures [evaluate $sizing $corner]
-    set supply [expr {2 * $ib + [dict get $figures a1 tail_current] + [dict get $figures a2 tail_current]
-        + [dict get $figures levels buffer_2 current] + [dict get $figures levels buffer_1 current]
-        + [dict get $sizing bias_current]}]
-    dict set figures supply_current $supply
+    dict set figures supply_current [supply $sizing $figures]
     return [dict create figures $figures lp [lp_figures $sizing $figures $corner]]
 }
 

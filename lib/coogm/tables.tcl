@@ -625,12 +625,12 @@ proc coogm::tables::blend {rows weights} {
     variable finger_um
     variable pi
     set answer [dict create]
+    set index 0
     foreach column $columns {
-        set index [lsearch -exact $columns $column]
         set values [lmap row $rows {lindex $row $index}]
-        set positive [expr {[lsearch -not -regexp $values {^[0-9.]+(e[-+]?[0-9]+)?$}] < 0}]
+        incr index
         set sum 0.0
-        if {$column in $logarithmic && $positive && [lsearch -exact $values 0] < 0 && [lsearch -exact $values 0.0] < 0} {
+        if {$column in $logarithmic && [tcl::mathfunc::min {*}$values] > 0} {
             foreach value $values weight $weights {
                 set sum [expr {$sum + $weight * log($value)}]
             }
