@@ -8,7 +8,8 @@ LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/ihp-sg13g2.tcl
 CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/toml.tcl lib/coogm/kit.tcl \
 	kits/ihp-sg13g2.tcl signoff/vdiba_biquad.limits.toml
-SIZER := bin/coogm lib/coogm/sizer.tcl lib/coogm/model.tcl specs/vdiba_biquad.tcl build/tables/built
+SIZER := bin/coogm lib/coogm/sizer.tcl lib/coogm/model.tcl lib/coogm/noise.tcl lib/coogm/netlist.tcl \
+	netlist/buffer.spice specs/vdiba_biquad.tcl build/tables/built
 
 .PHONY: all layout tables sizing netlist netlist-copy behavioural buffer signoff test unit clean
 
@@ -54,7 +55,7 @@ build/netlist/vdiba.spice: build/sizing/vdiba_biquad.tcl lib/coogm/netlist.tcl n
 
 netlist-copy: netlist
 	cp build/netlist/vdiba.spice build/netlist/vdiba_biquad.spice netlist/
-	cp build/netlist/gm_ota.sp build/netlist/op.sp build/netlist/ac_lp.sp benches/
+	cp build/netlist/gm_ota.sp build/netlist/op.sp build/netlist/ac_lp.sp build/netlist/noise_lp.sp benches/
 
 behavioural:
 	$(COOGM) behavioural

@@ -1,16 +1,18 @@
 # the default target: the LP biquad at 2 MHz and Q 0.707, its rows' limits,
-# and what the VDIBA step needs besides its gm, which this step sets
+# and what the VDIBA step needs besides its gm, which this step sets; C2 is
+# the least whose predicted noise at the worst corner is within margin of the
+# limit, which leaves 1.4 dB for the model's error
 
 dict set spec biquad {f0 2e6 q 0.707}
 dict set spec supply_current 150e-6
-dict set spec noise {limit 120e-6 low 1e4 high 2e7}
+dict set spec noise {limit 120e-6 low 1e4 high 2e7 margin 0.85}
 dict set spec loads {buffer_2 1e-12 buffer_1 0}
 dict set spec rows {f0_nominal {1.8e6 2.2e6} q {0.607 0.807} gain_dc_db {-0.5 0.5}}
 
 # the first noise estimate: each OTA as kT/C times the budget's excess factor,
 # the buffers' thermal noise with the kit's pMOS noise factor, and the budget's
-# flicker and bias shares, all within a margin of the limit
-dict set spec estimate {ota_excess 3.7 pmos_gamma 1.47 flicker 45e-6 bias 10e-6 margin 0.8}
+# flicker and bias shares, all within the noise margin of the limit
+dict set spec estimate {ota_excess 3.7 pmos_gamma 1.47 flicker 45e-6 bias 10e-6}
 
 # C1 and C2 in cap_cmim units of this side, as the buffer bias's C_G are
 dict set spec capacitors {side 18.2}

@@ -70,3 +70,33 @@ proc read_case {name} {
     close $channel
     return $text
 }
+
+# a deck of the committed bench's body for one corner, with the kit's sections
+proc biquad_deck {bench corner {replace {}}} {
+    set kit [coogm::kit::load ihp-sg13g2]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    set body [lrange [split [coogm::tables::read_text [file join $::root benches $bench]] \n] 1 end]
+    set lines [list "$bench at [dict get $corner name]"]
+    lappend lines [list .lib [dict get $kit models mos] [dict get $kit sections mos [dict get $corner process]]]
+    lappend lines [list .lib [dict get $kit models cap] [dict get $kit sections cap $cap]]
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend lines ".include [file join $::root netlist vdiba_biquad.spice]"
+    foreach line $body {
+        foreach {pattern text} $replace {
+            if {[string match $pattern $line]} {
+                set line $text
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]\n
+}
+
+# the printed figures of a deck's run, by name
+proc printed {output} {
+    set values {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)$} $output] {
+        dict set values $name $value
+    }
+    return $values
+}

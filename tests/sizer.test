@@ -74,7 +74,7 @@ test sizer-2.6 {a bias off the grid stops naming the axis} -body {
 
 test sizer-2.7 {a Q window that the predistortion cannot reach stops naming the row and its value} -body {
     size_refusal -spec [file join $root tests cases spec_high_q.tcl] -corners typical
-} -match glob -result {1 {coogm size: lp_q: no C2 meets every row; with 10 units of C2: the q at typical is 0.7* against 0.8 to 0.9*}}
+} -match glob -result {1 {coogm size: lp_q: no C2 meets every row; with * units of C2: the q at typical is 0.7* against 0.8 to 0.9*}}
 
 # the rules, each just inside and just past its limit
 
@@ -290,36 +290,6 @@ test sizer-5.8 {beta at DC and at 2 MHz agrees with the gain bench within 1 % at
 } -result {1 1 1 1}
 
 # the biquad: the model against AC and op runs of the generated netlist
-
-# a deck of the committed bench's body for one corner, with the kit's sections
-proc biquad_deck {bench corner {replace {}}} {
-    set kit [coogm::kit::load ihp-sg13g2]
-    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
-    set body [lrange [split [coogm::tables::read_text [file join $::root benches $bench]] \n] 1 end]
-    set lines [list "$bench at [dict get $corner name]"]
-    lappend lines [list .lib [dict get $kit models mos] [dict get $kit sections mos [dict get $corner process]]]
-    lappend lines [list .lib [dict get $kit models cap] [dict get $kit sections cap $cap]]
-    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines ".include [file join $::root netlist vdiba_biquad.spice]"
-    foreach line $body {
-        foreach {pattern text} $replace {
-            if {[string match $pattern $line]} {
-                set line $text
-            }
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]\n
-}
-
-# the printed figures of a deck's run, by name
-proc printed {output} {
-    set values {}
-    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)$} $output] {
-        dict set values $name $value
-    }
-    return $values
-}
 
 set lp {}
 foreach corner $corners {

@@ -69,8 +69,9 @@ proc coogm::model::conductance {circuit a b value} {
     return $circuit
 }
 
-# the node voltages at frequency f, with each held node at its given value
-proc coogm::model::solve {circuit f} {
+# the admittance matrix of a circuit at frequency f over its unknowns, and
+# the currents that its held nodes drive into them
+proc coogm::model::assemble {circuit f} {
     variable pi
     set unknowns [dict get $circuit unknowns]
     set held [dict get $circuit held]
@@ -143,7 +144,48 @@ proc coogm::model::solve {circuit f} {
         }
     }
 
-    # Gaussian elimination with partial pivoting
+    return [list $matrix $right]
+}
+
+# the node voltages at frequency f, with each held node at its given value
+proc coogm::model::solve {circuit f} {
+    lassign [assemble $circuit $f] matrix right
+    set values [eliminate $matrix $right [dict get $circuit unknowns]]
+    set result {}
+    foreach node [dict get $circuit unknowns] value $values {
+        dict set result $node $value
+    }
+    return $result
+}
+
+# the voltage at node that a unit current into each unknown node gives, with
+# every held node at AC ground: one solve of the transposed matrix serves
+# every noise source of the circuit
+proc coogm::model::impedances {circuit f node} {
+    set unknowns [dict get $circuit unknowns]
+    set at [lsearch -exact $unknowns $node]
+    if {$at < 0} {
+        error "node $node is not an unknown of the small-signal model"
+    }
+    lassign [assemble $circuit $f] matrix
+    set count [llength $unknowns]
+    set transposed {}
+    for {set c 0} {$c < $count} {incr c} {
+        lappend transposed [lmap row $matrix {lindex $row $c}]
+    }
+    set right [lrepeat $count {0.0 0.0}]
+    lset right $at {1.0 0.0}
+    set result {}
+    foreach name $unknowns value [eliminate $transposed $right $unknowns] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Gaussian elimination with partial pivoting
+proc coogm::model::eliminate {matrix right unknowns} {
+    set count [llength $unknowns]
+    set zero {0.0 0.0}
     for {set k 0} {$k < $count} {incr k} {
         set pivot $k
         set best [magnitude [lindex $matrix $k $k]]
@@ -185,9 +227,5 @@ proc coogm::model::solve {circuit f} {
         }
         lset values $r [div $sum [lindex $matrix $r $r]]
     }
-    set result {}
-    foreach node $unknowns value $values {
-        dict set result $node $value
-    }
-    return $result
+    return $values
 }

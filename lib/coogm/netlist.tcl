@@ -151,6 +151,16 @@ proc coogm::netlist::ac_lp_bench {sizing} {
     return [join $lines \n]\n
 }
 
+# noise_lp.sp: the output noise at OUT from 10 kHz to 20 MHz against VIN3,
+# and the density plot written beside the run's log for the split by group
+proc coogm::netlist::noise_lp_bench {sizing} {
+    set lines [biquad_bench $sizing "LP output noise of the biquad at OUT, nominal bias"]
+    lappend lines ".control" "set num_threads=1" "noise v(out) vin3 dec 40 10k 20meg 1"
+    lappend lines "setplot noise2" "let vn_uvrms = 1e6 * onoise_total" "print vn_uvrms"
+    lappend lines "setplot noise1" "set filetype=ascii" "write density.raw all" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
 # coogm netlist [-sizing FILE] [-out FOLDER]: the netlists and the decks they set
 proc coogm::netlist::run {args} {
     variable out
@@ -163,7 +173,8 @@ proc coogm::netlist::run {args} {
     set views [list vdiba.spice [vdiba $sizing] gm_ota.sp [gm_ota $sizing]]
     if {[dict exists $sizing capacitors c1]} {
         set bias [coogm::tables::read_text [file join $root netlist buffer.spice]]
-        lappend views vdiba_biquad.spice [vdiba_biquad $sizing $bias] op.sp [op_bench $sizing] ac_lp.sp [ac_lp_bench $sizing]
+        lappend views vdiba_biquad.spice [vdiba_biquad $sizing $bias] op.sp [op_bench $sizing] ac_lp.sp [ac_lp_bench $sizing] \
+            noise_lp.sp [noise_lp_bench $sizing]
     }
     foreach {name text} $views {
         coogm::tables::write_text [file join $folder $name] $text

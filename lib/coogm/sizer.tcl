@@ -58,8 +58,8 @@ proc coogm::sizer::read_spec {path} {
         {bias current} {capacitors side} {choices tail_ratio} {choices tail_length} {choices tail_gm_id}
         {choices pair_lengths} {choices pair_finger} {choices mirror_finger}}
     if {[dict exists $spec biquad]} {
-        set keys [list {biquad f0} {biquad q} {noise limit} {noise low} {noise high} {rows f0_nominal} {rows q} \
-            {estimate ota_excess} {estimate pmos_gamma} {estimate flicker} {estimate bias} {estimate margin} {*}$keys]
+        set keys [list {biquad f0} {biquad q} {noise limit} {noise low} {noise high} {noise margin} {rows f0_nominal} {rows q} \
+            {estimate ota_excess} {estimate pmos_gamma} {estimate flicker} {estimate bias} {*}$keys]
     } else {
         set keys [list {ota gm} {*}$keys]
     }
@@ -264,7 +264,7 @@ proc coogm::sizer::ota {sizing corner vdd common out ib} {
         trough_margin [expr {$trough - [dict get $tail_row vdsat]}] \
         devices [dict create pair [summary $pair_out] pair_diode [summary $pair_diode] load [summary $load_row] \
             mirror [summary $mirror_out] tail [summary $tail_row] reference [summary $reference_row]] \
-        rows [dict create plus $pair_diode minus $pair_out load_diode $load_row load_out $mirror_out tail $tail_row]]
+        rows [dict create plus $pair_diode minus $pair_out load_diode $load_row load_out $mirror_out tail $tail_row reference $reference_row]]
 }
 
 # every figure of the sized VDIBA at one corner, in both of its roles
@@ -649,7 +649,7 @@ proc coogm::sizer::run {args} {
 
     set start [clock milliseconds]
     if {[dict exists $spec biquad]} {
-        set sizing [compact [size_biquad $spec $corners]]
+        set sizing [compact [size_biquad $spec $corners [file join [file dirname [file normalize [dict get $options -out]]] work]]]
     } else {
         set sizing [compact [size $spec $corners]]
     }
@@ -884,7 +884,7 @@ proc coogm::sizer::first_c2 {spec} {
     set gamma [dict get $estimate pmos_gamma]
     set buffer_2 [expr {4 * $kt * $gamma * 2 / [dict get $spec buffers buffer_2] * ([dict get $spec noise high] - $f0)}]
     set buffer_1 [expr {4 * $kt * $gamma * 2 / [dict get $spec buffers buffer_1] * $pi / 2 * $f0 / $q}]
-    set target [expr {[dict get $spec noise limit] * [dict get $estimate margin]}]
+    set target [expr {[dict get $spec noise limit] * [dict get $spec noise margin]}]
     set left [expr {$target * $target - $buffer_2 - $buffer_1 - [dict get $estimate flicker] ** 2 - [dict get $estimate bias] ** 2}]
     if {$left <= 0} {
         error "lp_noise: the buffers, flicker and bias alone come to [format %.1f [expr {1e6 * sqrt($target * $target - $left)}]] uV against [format %.1f [expr {1e6 * $target}]] uV"
@@ -986,93 +986,187 @@ proc coogm::sizer::load_over_range {sizing corners tuned choices} {
     return $sizing
 }
 
-# size the biquad: C2 from the first noise estimate, the VDIBA for the gm that
-# the ideal equations ask, then C1 predistorted so that the model's Q is the
+# the biquad at a C2 of so many units: the VDIBA sized for the gm that the
+# ideal equations ask, then C1 predistorted so that the model's Q is the
 # target at the design corner with IB set for f0 there; the VDIBA is sized
 # again for the gm that this IB gives, until the two agree within 1 %, and its
 # load is then set over the tuning range. Last, the predictions at every
-# corner at the nominal bias and at the bias that gives f0.
-proc coogm::sizer::size_biquad {spec corners} {
+# corner at the nominal bias and at the bias that gives f0, and the noise at
+# OUT at the nominal bias. Returns {sizing rows}, rows being the LP and
+# supply rows that the predictions miss.
+proc coogm::sizer::biquad_at {spec corners c2 work} {
+    package require coogm::noise
     set design [design_corner $corners]
     set side [dict get $spec capacitors side]
     set unit [mim 1 $side $design]
     set f0 [dict get $spec biquad f0]
     set q [dict get $spec biquad q]
-    set c2 [expr {int(ceil([first_c2 $spec] / $unit - 1e-9))}]
 
-    set best ""
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
-        set c1 [expr {max(1, int(round($c2 / ($q * $q))))}]
-        set gm [expr {2 * 3.141592653589793 * $f0 * $unit * sqrt($c1 * $c2)}]
-        set step_spec [dict replace $spec ota [dict create gm $gm]]
-        set gm_ids ""
-        for {set round 0} {$round < 4} {incr round} {
-            set sizing [size $step_spec $corners $gm_ids]
-            dict set sizing capacitors c2 $c2
-            dict set sizing capacitors c1 $c1
-            set sizing [predistort $sizing $design $f0 $q]
-            set c1 [dict get $sizing capacitors c1]
-            set change [expr {[dict get $sizing gm] / [dict get $step_spec ota gm] - 1}]
-            if {abs($change) < 0.01} {
-                break
-            }
-            # the next round keeps the chosen pair and asks for the gm that f0 needs
-            dict set step_spec ota gm [dict get $sizing gm]
-            dict set step_spec choices pair_lengths [dict get $sizing choices pair_l]
-            set gm_ids [dict get $sizing choices pair_gm_id]
-        }
-
-        # the load over the tuning range, then C1 and IB again for it
-        set tuned {}
-        foreach corner $corners {
-            dict set tuned [dict get $corner name] [lindex [bias_for_f0 $sizing $corner $f0] 0]
-        }
-        set sizing [load_over_range $sizing $corners $tuned [dict get $spec choices]]
+    set c1 [expr {max(1, int(round($c2 / ($q * $q))))}]
+    set gm [expr {2 * 3.141592653589793 * $f0 * $unit * sqrt($c1 * $c2)}]
+    set step_spec [dict replace $spec ota [dict create gm $gm]]
+    set gm_ids ""
+    for {set round 0} {$round < 4} {incr round} {
+        set sizing [size $step_spec $corners $gm_ids]
+        dict set sizing capacitors c2 $c2
+        dict set sizing capacitors c1 $c1
         set sizing [predistort $sizing $design $f0 $q]
-        set ib [dict get $sizing currents ib]
-
-        # the predictions and the VDIBA's rules again at the nominal bias
-        set predictions {}
-        set figures {}
-        set misses {}
-        foreach corner $corners {
-            set name [dict get $corner name]
-            set nominal [at_bias $sizing $corner $ib]
-            lassign [bias_for_f0 $sizing $corner $f0 $ib] tuned_ib tuned
-            dict set figures $name [dict get $nominal figures]
-            dict set predictions $name [dict create nominal [dict get $nominal lp] \
-                nominal_supply [dict get $nominal figures supply_current] tuned_ib $tuned_ib tuned [dict get $tuned lp] \
-                tuned_supply [dict get $tuned figures supply_current] \
-                tuned_buffers [dict create buffer_2 [dict get $tuned figures levels buffer_2 current] \
-                    buffer_1 [dict get $tuned figures levels buffer_1 current]]]
-            lappend misses {*}[row_misses $spec $name $nominal $tuned [expr {$name eq [dict get $design name]}]]
-            lappend misses {*}[misses $sizing [dict get $nominal figures] $corner]
-            foreach buffer {buffer_2 buffer_1} {
-                set copy [dict get $tuned figures levels $buffer copy]
-                set error [expr {[dict get $tuned figures levels $buffer current] / $copy - 1}]
-                if {abs($error) > [dict get $coogm::sizer::rules buffer_copy]} {
-                    lappend misses [list buffer_current "$buffer at $name, tuned bias, runs [format %+.2f [expr {100 * $error}]] % off its copy" $error]
-                }
-            }
-        }
-        dict set sizing corners $figures
-        dict set sizing predictions $predictions
-        dict set sizing capacitors c1_f [mim [dict get $sizing capacitors c1] $side $design]
-        dict set sizing capacitors c2_f [mim $c2 $side $design]
-        dict set sizing biquad [dict get $spec biquad]
-        set rows [lsearch -all -inline -regexp -index 0 $misses {^(lp_|supply_current)}]
-        dict set sizing misses [lmap miss $misses {lindex $miss 1}]
-        if {[llength $rows] == 0} {
-            return $sizing
-        }
-        if {$best eq "" || [llength $rows] < [llength [lindex $best 1]]} {
-            set best [list $c2 $rows]
-        }
-        if {[lsearch -index 0 $rows supply_current] >= 0} {
+        set c1 [dict get $sizing capacitors c1]
+        set change [expr {[dict get $sizing gm] / [dict get $step_spec ota gm] - 1}]
+        if {abs($change) < 0.01} {
             break
         }
-        incr c2 2
+        # the next round keeps the chosen pair and asks for the gm that f0 needs
+        dict set step_spec ota gm [dict get $sizing gm]
+        dict set step_spec choices pair_lengths [dict get $sizing choices pair_l]
+        set gm_ids [dict get $sizing choices pair_gm_id]
     }
-    lassign $best c2 rows
-    error "[lindex $rows 0 0]: no C2 meets every row; with $c2 units of C2: [join [lmap miss $rows {lindex $miss 1}] {; }]"
+
+    # the load over the tuning range, then C1 and IB again for it
+    set tuned {}
+    foreach corner $corners {
+        dict set tuned [dict get $corner name] [lindex [bias_for_f0 $sizing $corner $f0] 0]
+    }
+    set sizing [load_over_range $sizing $corners $tuned [dict get $spec choices]]
+    set sizing [predistort $sizing $design $f0 $q]
+    set ib [dict get $sizing currents ib]
+
+    # the predictions and the VDIBA's rules again at the nominal bias
+    set predictions {}
+    set figures {}
+    set misses {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set nominal [at_bias $sizing $corner $ib]
+        lassign [bias_for_f0 $sizing $corner $f0 $ib] tuned_ib tuned
+        dict set figures $name [dict get $nominal figures]
+        dict set predictions $name [dict create nominal [dict get $nominal lp] \
+            nominal_supply [dict get $nominal figures supply_current] tuned_ib $tuned_ib tuned [dict get $tuned lp] \
+            tuned_supply [dict get $tuned figures supply_current] \
+            tuned_buffers [dict create buffer_2 [dict get $tuned figures levels buffer_2 current] \
+                buffer_1 [dict get $tuned figures levels buffer_1 current]]]
+        lappend misses {*}[row_misses $spec $name $nominal $tuned [expr {$name eq [dict get $design name]}]]
+        lappend misses {*}[misses $sizing [dict get $nominal figures] $corner]
+        foreach buffer {buffer_2 buffer_1} {
+            set copy [dict get $tuned figures levels $buffer copy]
+            set error [expr {[dict get $tuned figures levels $buffer current] / $copy - 1}]
+            if {abs($error) > [dict get $coogm::sizer::rules buffer_copy]} {
+                lappend misses [list buffer_current "$buffer at $name, tuned bias, runs [format %+.2f [expr {100 * $error}]] % off its copy" $error]
+            }
+        }
+    }
+    dict set sizing capacitors c1_f [mim [dict get $sizing capacitors c1] $side $design]
+    dict set sizing capacitors c2_f [mim $c2 $side $design]
+    dict set sizing biquad [dict get $spec biquad]
+
+    # the noise at OUT, with the bias devices from an op of this sizing's netlist
+    set folder [file join $work c2_$c2]
+    set operating [coogm::noise::bias_operating $sizing $corners $folder]
+    set text [coogm::tables::read_text [file join $folder vdiba_biquad.spice]]
+    set band [dict get $spec noise]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set predictions $name noise [coogm::noise::predict $sizing [dict get $figures $name] \
+            [dict get $operating $name] $corner $text [dict get $band low] [dict get $band high]]
+        dict set sizing bias_devices $name [dict map {device row} [dict get $operating $name] {
+            dict filter $row key ids gm gds sid sfl
+        }]
+    }
+    set target [expr {[dict get $band limit] * [dict get $band margin]}]
+    lassign [noisiest $predictions] worst_corner worst
+    if {$worst > $target} {
+        lappend misses [list lp_noise "the noise at $worst_corner is [format %.1f [expr {1e6 * $worst}]] uV against [format %.1f [expr {1e6 * $target}]] uV" $worst]
+    }
+
+    dict set sizing corners $figures
+    dict set sizing predictions $predictions
+    dict set sizing misses [lmap miss $misses {lindex $miss 1}]
+    return [list $sizing [lsearch -all -inline -regexp -index 0 $misses {^(lp_|supply_current)}]]
+}
+
+# the corner with the most predicted noise at OUT, and that noise; the first of equals
+proc coogm::sizer::noisiest {predictions} {
+    set worst ""
+    dict for {name values} $predictions {
+        set total [dict get $values noise total]
+        if {$worst eq "" || $total > [lindex $worst 1]} {
+            set worst [list $name $total]
+        }
+    }
+    return $worst
+}
+
+# the C2 that the noise at the worst corner asks, in units, from the noise at
+# c2 units: the OTA and tail groups scale as 1 / C, since gm and currents
+# follow C; the buffers and the bias stay
+proc coogm::sizer::c2_for_noise {noise c2 target} {
+    set scaled 0.0
+    set fixed 0.0
+    dict for {group value} [dict get $noise groups] {
+        if {$group in {ota_1 ota_2 tails}} {
+            set scaled [expr {$scaled + $value * $value}]
+        } else {
+            set fixed [expr {$fixed + $value * $value}]
+        }
+    }
+    set left [expr {$target * $target - $fixed}]
+    if {$left <= 0} {
+        error "lp_noise: the buffers and the bias alone give [format %.1f [expr {1e6 * sqrt($fixed)}]] uV against [format %.1f [expr {1e6 * $target}]] uV"
+    }
+    return [expr {max(1, int(ceil($c2 * $scaled / $left - 1e-9)))}]
+}
+
+# size the biquad: the least C2 whose predicted noise at the worst corner
+# stays within the spec's margin of the limit while every LP and supply row
+# holds. The first noise estimate gives the first C2, the noise model's groups
+# the next; each C2 tried is a whole biquad sizing.
+proc coogm::sizer::size_biquad {spec corners work} {
+    set design [design_corner $corners]
+    set unit [mim 1 [dict get $spec capacitors side] $design]
+    set band [dict get $spec noise]
+    set target [expr {[dict get $band limit] * [dict get $band margin]}]
+    set c2 [expr {int(ceil([first_c2 $spec] / $unit - 1e-9))}]
+
+    set tried {}
+    set raised 0
+    for {set attempt 0} {$attempt < 6} {incr attempt} {
+        lassign [biquad_at $spec $corners $c2 $work] sizing rows
+        lassign [noisiest [dict get $sizing predictions]] worst_corner worst
+        dict set tried $c2 [list $sizing $rows]
+        set others [lsearch -all -inline -not -index 0 $rows lp_noise]
+        if {[llength $rows] == 0} {
+            set next [expr {min($c2 - 1, [c2_for_noise [dict get $sizing predictions $worst_corner noise] $c2 $target])}]
+            if {$next < 1 || [dict exists $tried $next]} {
+                break
+            }
+        } elseif {[llength $others] == 0} {
+            set next [expr {max($c2 + 1, [c2_for_noise [dict get $sizing predictions $worst_corner noise] $c2 $target])}]
+        } elseif {[lsearch -index 0 $others supply_current] >= 0 || $raised} {
+            break
+        } else {
+            set next [expr {$c2 + 2}]
+            set raised 1
+        }
+        if {[dict exists $tried $next]} {
+            break
+        }
+        set c2 $next
+    }
+
+    set met [lsort -integer [lmap {units result} $tried {
+        expr {[llength [lindex $result 1]] == 0 ? $units : [continue]}
+    }]]
+    if {[llength $met]} {
+        set chosen [lindex $met 0]
+        set sizing [lindex [dict get $tried $chosen] 0]
+        dict set sizing c2_tried [concat {*}[lmap units [lsort -integer [dict keys $tried]] {
+            list $units [expr {[llength [lindex [dict get $tried $units] 1]] == 0 ? "met" : "missed"}]
+        }]]
+        return $sizing
+    }
+    set best [lindex [lsort -integer -index 0 [lmap {units result} $tried {
+        list [llength [lindex $result 1]] $units
+    }]] 0 1]
+    set rows [lindex [dict get $tried $best] 1]
+    error "[lindex $rows 0 0]: no C2 meets every row; with $best units of C2: [join [lmap miss $rows {lindex $miss 1}] {; }]"
 }
