@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, the review of the table changes that followed raised R5-1 and R5-3, and a transistor-level biquad measured outside the project raised R6-2. Every finding below changed the design or its list of open items, and none eased a row of the specification.
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, and one of the landed buffers in the closed loop with behavioural OTAs raised R4-2 and R4-3. The review of the table changes that followed raised R5-1 and R5-3, and a transistor-level biquad measured outside the project raised R6-2 and R6-3. Every finding below changed the design or its list of open items, and none eased a row of the specification.
 
 The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
 
@@ -53,7 +53,7 @@ The last column names the test, bench or make target that covers each finding. W
      - high
      - Noise and current do not close with a diode-loaded buffer. A small-signal model of the first design gives 116 uV rms at typical and 143 uV at slow_hot, with the kit's pMOS thermal noise factor near 1.47 and a band-pass noise bandwidth for A2 and buffer 1. Raising the buffers far enough draws about 165 uA at fast_hot.
      - The buffer load's gate is held by a replica fed from a new bias input IBUF, so every buffer current is a copy of a bias current, and VREF feeds buffer 2's replica. The budgets were rewritten.
-     - spec rows lp_noise and supply_current at every corner and the sizer's per-corner predictions, not built yet
+     - spec rows lp_noise and supply_current at every corner, met on the schematic; the sizer's noise and supply predictions at every corner (doc/noise.rst, tests/noise.test 3.3, tests/sizer.test 6.5)
    * - DR-9
      - medium
      - With the replica-held buffer the z nodes idle at VDD - Vsg(IBUF), 0.53 V at slow_cold and 0.94 V at fast_hot. A2's inputs follow them, so its tail headroom at slow_cold is no better and its pMOS load has 0.38 V at fast_hot.
@@ -73,7 +73,7 @@ The last column names the test, bench or make target that covers each finding. W
      - high
      - The noise budget leaves out the replicas and their sinks. M6 follows VG with a gain near 1, so the replica's and the sink's noise reach W. In the one-buffer probe at typical, what is not M5 or M6 gives 133 uV rms at W2 from 10 kHz to 20 MHz against 45 uV from M5 and M6, and 282 uV at W1. With 10 pF from VG to VSS 54 uV and 84 uV remain, and with 1 MOhm then 10 pF 22 uV and 35 uV.
      - The servo's dominant pole on a MIM capacitor C_G from VG to VSS (10 to 30 kHz) filters the bias branch's noise. Rule for the noise model: a thermal and a flicker source for every replica, source, target, servo device and C_G's path, so that their share at OUT is predicted and not assumed.
-     - benches/probes/noise_typical.sp (the probe); benches/buffer/noise.cir at seven corners and tests/buffer.test 6.2; the noise model's tests and spec row lp_noise, not built yet (coogm:case:replica_noise)
+     - benches/probes/noise_typical.sp (the probe); benches/buffer/noise.cir at seven corners and tests/buffer.test 6.2; the noise model carries all 39 bias devices from an op of the netlist (tests/noise.test 1.10) and spec row lp_noise is met on the schematic; their share at OUT is the listed miss noise-3.5 (coogm:case:replica_noise)
    * - R3-1
      - high
      - A MOS capacitor cannot serve as C_G. Tied from VG to VSS it is in depletion at a VG of 0.13 V and gives about an eighth of its nominal value, so M6's gate capacitance drags VG along with W, the buffer gain in band rises near 1.4 and Q reaches about 0.83 at slow_cold. Tied to VDD it couples supply steps into VG and leaks tens of nA into it at fast_hot.
@@ -104,7 +104,16 @@ The last column names the test, bench or make target that covers each finding. W
      - The tables' gate capacitance was PSP's intrinsic cgg alone, without the overlaps cgsol and cgdol that the model reports apart. At nMOS L 0.13 um, gm/ID 15, VDS 0.75 V at typical the table gave 1.20 fF and ft 60 GHz, where an AC run of the gate gives 7.27 fF and ft is near 9.9 GHz. The z-node parasitics, M6's gate capacitance behind k, the mirror doublets and the buffer poles would all come out several times low. The ft test read gm and cgg from an op of the same device, so it could not fail.
      - The capacitance columns are the sums a node sees: cgg + cgsol + cgdol at the gate, cgd + cgdol from gate to drain, cgs + cgsol from gate to source, cdd + cjd + cgdol at the drain, and ft from the total gate capacitance. doc/tables.rst separates the tests that compare with op values of the same model from those that compare with another analysis.
      - tests/tables.test 3.8 and 3.9 (gate, drain and gate-drain capacitance against AC runs within 3 %, ft against the unity current-gain frequency within 25 %, nMOS and pMOS at L 0.13 um between VDS grid points), and 3.10, which builds tables with tests/faults/tables_overlaps_dropped.patch and requires all eight comparisons to fail
-   * - R5-1
+   * - R4-2
+     - medium
+     - The hand-drawn bias puts 12.5 to 21.9 uV rms at OUT (behavioural OTAs, seven corners) against under 10 uV in the noise budget. Servo 1 crosses unity up to 222 kHz, so its folding devices' noise reaches the band where the filter loop suppresses little. The bias also lifts Q and f0, since VG is not an AC ground at f0.
+     - Generated servos crossing unity at 10 to 30 kHz with long, low-gm folding and mirror devices; the noise model carries every bias device; the sizer's beta takes the gain at f0.
+     - tests/noise.test 3.5 (the bias group of the noise_lp split at every corner under 10 uV), a listed miss at 14.2 to 21.9 uV until the bias is generated (coogm:case:replica_noise); spec rows lp_noise and noise_prediction, met on the schematic; tests/sizer.test 6.1 for Q
+   * - R4-3
+     - medium
+     - ngspice 45 prints wrong integrated noise totals per PSP device and lists each device's flicker entry twice, so a split or a prediction check built on those totals reports nonsense.
+     - Splits integrate the spectra of the density plot, and the sum of the parts is held against onoise_total.
+     - benches/noise_lp_post.tcl, which reads only the density plot and fails when the parts stray 0.5 % from vn_uvrms; tests/noise.test 3.2 (parts within 0.5 % of onoise_total at every corner, 0.001 % measured) and 2.1 to 2.5
      - high
      - The grid stopped at 0.75 V of VDS and 0.4 V of VSB, and a lookup off it is an error. A2's input pair sits at VSB 0.57 V at typical and 0.9 V at fast_hot, A2's tail sees the same as VDS, buffer 1's M6 and replica see 0.81 to 1.15 V of VSD and servo_p's drive up to 0.95 V, so the sizer would stop at typical on the device that sets w0.
      - VDS to 1.35 V and VSB to 1 V with coarser steps above 0.75 V and 0.4 V, L to 10 um, still one model load per corner. Devices narrower than 1 um, longer than 10 um or stacked are simulated by the sizer and never looked up.
@@ -119,3 +128,8 @@ The last column names the test, bench or make target that covers each finding. W
      - At the bias that tunes f0 to 2 MHz the OTA tails leave the current that the load was matched to, so the OTA outputs move off the z level and buffer 1 runs 7 to 9 % over its copy at the hot corners.
      - The load's width is set over the tuning range (A2's offsets centred over every corner at the nominal and the tuned bias), and the sizer checks the buffer currents at both biases.
      - tests/sizer.test 6.2 (op of the biquad at each corner's tuned bias, buffer currents within 5 % of the copy), with the corners that miss listed
+   * - R6-3
+     - medium
+     - The OTA tails and the IB reference diodes put 7 to 14.5 uV at OUT, which the noise budget did not count, and A2's tail carries 9 to 17 % more than A1's, since the two tails sit at different VDS.
+     - Tails and reference diodes are a group of the noise model and of the bench's split, and the sizer sizes each tail at its own VDS.
+     - the tails group of the model against the noise_lp split at typical and slow_hot (tests/noise.test 3.3, 9.14 against 9.37 uV and 10.65 against 10.96 uV); each tail at its own VDS in coogm::sizer::ota, held by tests/sizer.test 5.4

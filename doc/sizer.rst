@@ -1,7 +1,7 @@
 Sizer
 =====
 
-``coogm size`` sizes the VDIBA biquad for the default target, f0 2 MHz and Q 0.707 with 1 pF on OUT. It picks C2 from a first noise estimate and C1 from Q, sizes one VDIBA (the OTA and the inverting buffer's M5 and M6) for the gm that f0 asks, predistorts C1 so that the loop poles leave Q at its target, and sets the nominal IB1 = IB2 from a small-signal model of the whole biquad. It then predicts f0, Q, DC gain and supply current at every corner of the limits, at the nominal bias and at the bias that gives 2 MHz. ``coogm netlist`` writes the cell, the biquad and the decks that signoff runs. The buffer bias is the hand-written one of netlist/buffer.spice.
+``coogm size`` sizes the VDIBA biquad for the default target, f0 2 MHz and Q 0.707 with 1 pF on OUT. It takes C2 from the noise limit with the noise model of doc/noise.rst and C1 from Q, sizes one VDIBA (the OTA and the inverting buffer's M5 and M6) for the gm that f0 asks, predistorts C1 so that the loop poles leave Q at its target, and sets the nominal IB1 = IB2 from a small-signal model of the whole biquad. It then predicts f0, Q, DC gain and supply current at every corner of the limits, at the nominal bias and at the bias that gives 2 MHz, and the output noise at the nominal bias. ``coogm netlist`` writes the cell, the biquad and the decks that signoff runs. The buffer bias is the hand-written one of netlist/buffer.spice.
 
 Running
 -------
@@ -25,6 +25,7 @@ vdiba_biquad.spice  the same, the buffer bias of netlist/buffer.spice, and vdiba
 gm_ota.sp           signoff's deck for the gm_prediction row
 op.sp               signoff's deck for supply_current: idd_ua
 ac_lp.sp            signoff's deck for lp_f0_nominal, lp_q and lp_gain_dc
+noise_lp.sp         signoff's deck for lp_noise and noise_prediction (doc/noise.rst)
 ==================  ===============================================================
 
 Their committed copies in netlist/ and benches/ are renewed by ``make netlist-copy`` and held equal to a fresh build by signoff's ``[[rebuilt]]`` entries.
@@ -34,9 +35,9 @@ spec key           meaning
 =================  ===============================================================
 biquad             f0 and Q
 supply_current     the supply-current limit, 150 uA
-noise              the noise limit and its band, 120 uV rms from 10 kHz to 20 MHz
+noise              the noise limit and its band, 120 uV rms from 10 kHz to 20 MHz, and the margin 0.85
 rows               the windows of f0 at the nominal bias, Q and the DC gain
-estimate           the terms of the first noise estimate
+estimate           the terms of the first noise estimate, which gives the first C2 tried
 capacitors         the side of a cap_cmim unit, 18.2 um (0.4998 pF at typical)
 buffers            gm of each buffer at typical, 560 and 280 uA/V
 bias               IBUF, the replica's finger, the C_G units and the bias's own current
@@ -46,13 +47,14 @@ choices            tail ratio, tail L and gm/ID, the pair lengths tried, finger 
 The biquad step
 ---------------
 
-1. C2 from the first noise estimate: each OTA as kT/C times the noise budget's excess factor 3.7, with C1 = C2 / Q^2; buffer 2's thermal noise flat from f0 to 20 MHz and buffer 1's over the band-pass's noise bandwidth, both with the kit's pMOS noise factor 1.47; the budget's 45 uV of flicker and 10 uV of bias, all within 0.8 of the limit. This gives 4.84 pF, so 10 units.
+1. The first C2 from the first noise estimate: each OTA as kT/C times the noise budget's excess factor 3.7, with C1 = C2 / Q^2; buffer 2's thermal noise flat from f0 to 20 MHz and buffer 1's over the band-pass's noise bandwidth, both with the kit's pMOS noise factor 1.47; the budget's 45 uV of flicker and 10 uV of bias, all within the noise margin, 0.85 of the limit. This gives 3.87 pF, so 8 units.
 2. C1 = C2 / Q^2 in whole units and the gm of the ideal equations, for which the VDIBA step sizes the OTA.
 3. C1 predistorted: in the model, with IB set for 2 MHz at typical, C1 is stepped (Q falls as its square root) to the whole count whose Q lies nearest 0.707. The VDIBA step then sizes again for the gm that this IB gives, keeping the chosen pair, until the gm it was sized for and the gm it runs at agree within 1 %.
 4. The OTA load's width set over the tuning range (below), then C1 and IB again.
 5. At every corner: f0, Q and DC gain at the nominal IB, the IB that gives 2 MHz, the supply current at both, and the VDIBA's rules at the nominal bias and the buffer currents at the tuned one.
+6. The noise at OUT at every corner at the nominal IB, from the noise model with the bias devices from one op deck a corner of this sizing's netlist (doc/noise.rst).
 
-A row that misses (f0 at the nominal bias at typical, Q or DC gain at any corner, the supply current at either bias) raises C2 by two units and sizes again, three times at most, and the sizer then stops with the row and its values. The other misses are kept under ``misses`` in the sizing.
+Steps 2 to 6 make one biquad sizing for one C2. The sizer takes the least C2 whose noise at the worst corner stays within the margin while every LP and supply row holds. After a C2 that holds, it tries the one that the worst corner's noise groups point to, at least one unit fewer, and after a C2 whose noise misses, the one they point to, at least one unit more, until the C2 one unit under the chosen one has been tried and missed. A row other than the noise that misses raises C2 by two units once, and a supply row that misses ends the search. Where no C2 holds every row, the sizer stops with the row and its values at the C2 that missed the fewest. The other misses are kept under ``misses`` in the sizing.
 
 The model
 ~~~~~~~~~
@@ -108,28 +110,28 @@ Circuit
      - VDD VSS IB1 IB2 IBUF VREF VIN1 VIN2 VIN3 OUT
      - A1 (buffer of 10 units) and A2 (20 units), both reference diodes, buffer_bias, C1 from z1 to VIN1 and C2 from z2 to VIN2, top plates on the z nodes
 
-Sizes from ``make sizing`` on the current commit, 98 s on 8 cores (the VDIBA step alone, ``-spec tests/cases/spec_vdiba.tcl``, 72 s):
+Sizes from ``make sizing`` on the current commit, 158 s on 8 cores for two biquad sizings (C2 of 8 and 9 units) with their op decks and noise models:
 
 ===============  ============================  ===================================================
 part             size                          reason
 ===============  ============================  ===================================================
-C2               10 units, 5.00 pF             first noise estimate, 4.84 pF
-C1               33 units, 16.49 pF            predistorted from 20 units; Q 0.705 in the model
-IB1, IB2         4.269 uA                      f0 2 MHz at typical in the model; A1's gm 140.1 uA/V
-pair             47.64/4 um, 12 fingers        gm/ID 22 at typical, L 4 um
-load             155.2/0.5 um, 32 fingers      M5's L; 1.22 times the width of M5's current density
-tail             11.25/2 um, 3 fingers         gm/ID 14 at its VDS at typical
-reference        3.75/2 um, 1 finger           a third of the tail
+C2               9 units, 4.50 pF              the least whose noise at fast_hot, 99.7 uV, is under 102 uV (8 units gave 102.6 uV)
+C1               30 units, 14.99 pF            predistorted from 18 units; Q 0.705 in the model
+IB1, IB2         3.895 uA                      f0 2 MHz at typical in the model; A1's gm 127.9 uA/V
+pair             43.56/4 um, 12 fingers        gm/ID 22 at typical, L 4 um
+load             140.65/0.5 um, 29 fingers     M5's L; 1.21 times the width of M5's current density
+tail             10.29/2 um, 3 fingers         gm/ID 14 at its VDS at typical
+reference        3.43/2 um, 1 finger           a third of the tail
 M5, M6           20/0.5 um, 4 fingers a unit   the replica's finger at 1 uA, gm/ID 28.6 at typical
 buffer units     20 (buffer 2), 10 (buffer 1)  560 and 280 uA/V at 28 uA/V a unit
 ===============  ============================  ===================================================
 
-The ideal bench's circuit (benches/behavioural/biquad.sp) with the same gm, C and beta gives f0 2.510 MHz and Q 0.523 at typical: the z-node parasitics and the loop poles take f0 down by a fifth, and the excess phase that the predistortion answers raises Q.
+The ideal bench's circuit (benches/behavioural/biquad.sp) with the same gm, C and beta gives f0 2.533 MHz and Q 0.521 at typical: the z-node parasitics and the loop poles take f0 down by a fifth, and the excess phase that the predistortion answers raises Q.
 
 Results
 -------
 
-The predictions beside ngspice runs of the generated netlists. The ac_lp and op figures come from the committed decks at each corner, run by ``tclsh tests/sizer.test`` and by ``signoff sim signoff/vdiba_biquad.toml ac_lp --schematic`` (the same figures); the gm figures from ``signoff sim ... gm_ota --schematic``.
+The predictions beside ngspice runs of the generated netlists on the current commit. The ac_lp figures come from the committed deck at each corner, run by ``tclsh tests/sizer.test`` and by ``signoff sim signoff/vdiba_biquad.toml ac_lp --schematic --samples 0`` (the same figures), the op and gm figures from ``signoff sim ... op --schematic`` and ``gm_ota --schematic``. doc/noise.rst gives the noise at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -143,63 +145,63 @@ The predictions beside ngspice runs of the generated netlists. The ac_lp and op 
      - IB for 2 MHz (uA)
      - supply at that IB (uA)
    * - typical
-     - 2.0000, 1.9988
-     - 0.7047, 0.7176
+     - 2.0000, 1.9967
+     - 0.7046, 0.7173
      - -0.258, -0.259
-     - 75.05, 74.80
-     - 140.07, 139.59
-     - 4.269
-     - 75.1
+     - 71.92, 71.65
+     - 127.88, 127.23
+     - 3.895
+     - 71.9
    * - slow_hot
-     - 1.3673, 1.3668
-     - 0.6785, 0.6893
+     - 1.3686, 1.3669
+     - 0.6781, 0.6887
      - -0.337, -0.336
-     - 74.46, 74.18
-     - 102.68, 102.24
-     - 7.992
-     - 103.3
+     - 71.38, 71.08
+     - 93.75, 93.21
+     - 7.268
+     - 97.6
    * - slow_cold
-     - 2.1253, 2.1198
-     - 0.6979, 0.7092
-     - -0.235, -0.236
-     - 71.87, 71.79
-     - 161.71, 160.82
-     - 3.907
-     - 69.2
+     - 2.1255, 2.1168
+     - 0.6979, 0.7090
+     - -0.236, -0.236
+     - 69.01, 68.91
+     - 147.62, 146.50
+     - 3.565
+     - 66.5
    * - fast_cold
-     - 2.8154, 2.8208
-     - 0.7350, 0.7493
+     - 2.8125, 2.8143
+     - 0.7352, 0.7492
      - -0.216, -0.216
-     - 76.48, 76.28
-     - 184.14, 183.34
-     - 2.511
-     - 61.9
+     - 73.24, 73.02
+     - 168.12, 167.07
+     - 2.297
+     - 60.0
    * - fast_hot
-     - 1.7422, 1.7499
-     - 0.7021, 0.7201
+     - 1.7419, 1.7485
+     - 0.7020, 0.7197
      - -0.419, -0.408
-     - 77.82, 77.73
-     - 112.18, 112.03
-     - 5.404
-     - 87.2
+     - 74.48, 74.37
+     - 102.43, 102.17
+     - 4.929
+     - 83.0
    * - slow_fast
-     - 1.9722, 1.9703
-     - 0.7007, 0.7134
-     - -0.255, -0.256
-     - 74.78, 74.66
-     - 137.75, 137.23
-     - 4.367
-     - 75.6
+     - 1.9720, 1.9679
+     - 0.7007, 0.7131
+     - -0.256, -0.256
+     - 71.68, 71.54
+     - 125.77, 125.07
+     - 3.985
+     - 72.4
    * - fast_slow
-     - 2.0290, 2.0283
-     - 0.7084, 0.7218
-     - -0.261, -0.262
-     - 75.31, 74.95
-     - 142.51, 142.04
-     - 4.171
-     - 74.5
+     - 2.0293, 2.0265
+     - 0.7083, 0.7214
+     - -0.262, -0.262
+     - 72.16, 71.78
+     - 130.12, 129.47
+     - 3.805
+     - 71.4
 
-Over signoff's 30 samples at typical (``--samples 30``) f0 ran from 1.948 to 2.048 MHz (sigma 0.025 MHz), Q from 0.699 to 0.753 (sigma 0.013) and the DC gain from -0.261 to -0.257 dB. Every binding row that these decks measure is met on the schematic at every corner.
+Over signoff's 30 samples at typical (``--samples 30``) f0 ran from 1.949 to 2.043 MHz, Q from 0.695 to 0.754 and the DC gain from -0.262 to -0.257 dB. Every binding row that these decks measure is met on the schematic at every corner.
 
 The VDIBA in the biquad's DC loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -210,79 +212,31 @@ The VDIBA in the biquad's DC loop
    :header-rows: 1
 
    * - corner
-     - A1, A2 predicted
-     - A1, A2 simulated
-     - loop gain predicted, AC
      - buffer 2 predicted, op (uA)
      - buffer 1 predicted, op (uA)
-     - A1 offset predicted, op (mV)
-     - A2 offset predicted, op (mV)
-     - least margin in the op (mV)
    * - typical
-     - 35.3, 26.2
-     - 35.6, 26.3
-     - 33.00, 33.29
      - 20.12, 20.23
-     - 10.18, 10.24
-     - +0.200, +0.207
-     - +0.088, +0.100
-     - 173.9
+     - 10.18, 10.25
    * - slow_hot
-     - 27.0, 20.6
-     - 27.4, 20.8
-     - 25.11, 25.49
      - 20.16, 20.18
-     - 10.09, 10.20
-     - +0.343, +0.368
-     - +0.218, +0.234
-     - 108.8
+     - 10.10, 10.20
    * - slow_cold
-     - 38.3, 33.1
-     - 38.6, 33.2
-     - 36.21, 36.54
      - 20.15, 19.93
-     - 10.02, 10.27
-     - +0.197, +0.221
-     - +0.174, +0.167
-     - 95.4, A1's tail
+     - 10.02, 10.28
    * - fast_cold
-     - 42.7, 29.9
-     - 43.0, 30.0
-     - 39.69, 39.98
      - 20.09, 20.37
-     - 10.36, 10.33
-     - +0.118, +0.121
-     - -0.006, +0.011
-     - 189.8
+     - 10.37, 10.33
    * - fast_hot
-     - 22.5, 15.3
-     - 23.2, 15.9
-     - 20.20, 20.98
-     - 20.13, 20.65
-     - 10.43, 10.30
-     - +0.290, +0.281
-     - -0.137, -0.046
-     - 26.4, A1's load diode
+     - 20.12, 20.64
+     - 10.44, 10.31
    * - slow_fast
-     - 35.7, 26.0
-     - 36.0, 26.2
-     - 33.36, 33.67
-     - 20.13, 20.19
-     - 10.20, 10.32
-     - +0.217, +0.229
-     - +0.092, +0.104
-     - 173.5
+     - 20.12, 20.19
+     - 10.21, 10.32
    * - fast_slow
-     - 34.8, 26.4
-     - 35.1, 26.5
-     - 32.59, 32.87
-     - 20.11, 20.28
-     - 10.16, 10.17
-     - +0.179, +0.187
-     - +0.080, +0.097
-     - 154.6
+     - 20.10, 20.28
+     - 10.17, 10.17
 
-A1's simulated gain is v(z1) over v(minus) in the opened loop, and A2's follows from its closed gain z2 / w1 there, A2 / (1 + A2). The offsets come from the op: A1's as OUT - VREF, A2's as z2 - w1. The least margin is that of the devices of both VDIBAs and both reference diodes.
+At typical A1's offset is +0.194 mV predicted and +0.202 mV in the op, A2's +0.079 and +0.092 mV, and the loop gain 32.98 predicted and 33.29 in the AC run of the opened loop. At fast_hot the offsets are +0.278 against +0.270 mV and -0.159 against -0.065 mV (A2's bound there 0.269 mV), and the loop gain 20.20 against 20.98. The offsets come from the op, A1's as OUT - VREF and A2's as z2 - w1. Every device of both VDIBAs and both reference diodes has 20 mV over VDSAT at every corner in the op (test sizer-5.1).
 
 Second opinions
 ~~~~~~~~~~~~~~~
@@ -305,12 +259,12 @@ f0 and Q at typical                                     the ideal bench's circui
 the solver                                              an RC pole and a common source     exact
 ======================================================  =================================  ===========
 
-The model's f0 lay within 0.44 % of ac_lp, its Q 0.011 to 0.018 under it and its DC gain within 0.011 dB; the buffer phase at 2 MHz within 0.27 degrees (slow_hot, buffer 1: -6.18 predicted, -5.91 simulated); the supply current 0.3 % over the op.
+The model's f0 lay within 0.41 % of ac_lp, its Q 0.011 to 0.018 under it and its DC gain within 0.011 dB; the buffer phase at 2 MHz within 0.27 degrees (slow_hot, buffer 1: -6.18 predicted, -5.91 simulated); the supply current 0.4 % over the op.
 
 Listed misses
 -------------
 
-**Buffer 1 at the tuned bias** (test sizer-6.2, pending row coogm:case:tuned_buffer_current). At slow_hot the IB for 2 MHz is 7.99 uA, 1.87 times the nominal, and buffer 1 then runs +7.16 % over its copy in the op of the biquad, and +5.37 % at fast_hot (IB 5.40 uA), against 5 %. A2's pair then carries more current than its load was matched to, and its offset moves w1. A first sizing, whose load was matched only at the bias of its VDIBA step, predicted +11.9 % at slow_hot. Centring A2's offsets over the tuning range brought the prediction to +6.2 % (+7.16 % in the op), and the other corners stay within 3.4 %.
+**Buffer 1 at the tuned bias** (test sizer-6.2, pending row coogm:case:tuned_buffer_current). At slow_hot the IB for 2 MHz is 7.27 uA, 1.87 times the nominal, and buffer 1 then runs +7.19 % over its copy in the op of the biquad, and +5.44 % at fast_hot (IB 4.93 uA), against 5 %. A2's pair then carries more current than its load was matched to, and its offset moves w1. The sizer predicts +6.25 % and +6.89 % there. A first sizing, whose load was matched only at the bias of its VDIBA step, predicted +11.9 % at slow_hot. Centring A2's offsets over the tuning range brought the prediction down, and the other corners stay within 3.4 % in the op.
 
 **DR-5's loop gain** is 20.2 at fast_hot (21.0 in the AC run) against 25 (test sizer-5.7, pending row coogm:sizer:loop_gain). At fast_hot the load's output device has 0.17 V of VSD, since the load runs at M5's density and L of 0.5 um and the z level is 1.149 V, so its output conductance (2.3 uS) matches the pair's and A1 tops out near 24 whatever the pair. The attempts ran ``coogm::sizer::candidate`` and ``coogm::sizer::evaluate`` at the seven corners from a scratch script for the gm of 133.3 uA/V of the architecture's budget. The first three came from an earlier state of the sizer, before the mirror's gain entered the OTA gm and before the sign of A2's offset at w1 was put right.
 
@@ -323,4 +277,4 @@ L 4 and 6 um, gm/ID 24, tail gm/ID 14             20.8, 22.3                    
 L 4 um, gm/ID 22, widened load                    20.2                           none
 ================================================  =============================  ==========================================
 
-With 20.2 the DC gain L / (1 + L) is -0.42 dB, and ac_lp measured -0.408 dB at fast_hot, inside the lp_gain_dc row's 0.5 dB. A shorter buffer finger would raise the load's VSD, but the finger is the landed replica's until the bias is generated.
+With 20.2 the DC gain L / (1 + L) is -0.42 dB, and ac_lp measured -0.408 dB at fast_hot on the current sizing, inside the lp_gain_dc row's 0.5 dB. A shorter buffer finger would raise the load's VSD, but the finger is the landed replica's until the bias is generated.

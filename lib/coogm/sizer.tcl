@@ -1159,9 +1159,12 @@ proc coogm::sizer::size_biquad {spec corners work} {
     if {[llength $met]} {
         set chosen [lindex $met 0]
         set sizing [lindex [dict get $tried $chosen] 0]
-        dict set sizing c2_tried [concat {*}[lmap units [lsort -integer [dict keys $tried]] {
-            list $units [expr {[llength [lindex [dict get $tried $units] 1]] == 0 ? "met" : "missed"}]
-        }]]
+        foreach units [lsort -integer [dict keys $tried]] {
+            lassign [dict get $tried $units] tried_sizing tried_rows
+            lassign [noisiest [dict get $tried_sizing predictions]] noisiest_corner noisiest
+            dict set sizing c2_tried $units [dict create rows [expr {[llength $tried_rows] ? "missed" : "met"}] \
+                noise $noisiest corner $noisiest_corner]
+        }
         return $sizing
     }
     set best [lindex [lsort -integer -index 0 [lmap {units result} $tried {

@@ -49,7 +49,7 @@ The biquad and its VDIBA are sized and written with
     bin/coogm size [-spec FILE] [-out FILE] [-limits FILE] [-corners NAMES] [-tables FOLDER]
     bin/coogm netlist [-sizing FILE] [-out FOLDER]
 
-The default target is specs/vdiba_biquad.tcl. doc/sizer.rst gives the steps, the rules, the sizes, the predictions at each corner beside the simulated figures, and the listed misses.
+The default target is specs/vdiba_biquad.tcl. doc/sizer.rst gives the steps, the rules, the sizes, the predictions at each corner beside the simulated figures, and the listed misses. doc/noise.rst describes the noise model by group that sets C2, the noise_lp bench and its split, and their results.
 
 Tests that fail today stay in and are listed with their reasons in tests/misses.txt; `make test` prints them and does not count them as failures.
 
