@@ -422,4 +422,37 @@ test sizer-7.3 {a node with nothing on it makes the model singular} -body {
     refusal {coogm::model::solve $circuit 1e3}
 } -result {the small-signal model is singular at node loose}
 
+# C2 from the noise limit
+
+test sizer-8.1 {the C2 that the noise groups ask agrees with a hand calculation} -body {
+    # 10 units with 50 uV of OTAs and 50 uV of buffer: 7500 uV2 left of 100 uV, 25000 / 7500 of 10 units is 3.33, so 4
+    coogm::sizer::c2_for_noise {groups {ota_1 30e-6 ota_2 40e-6 buffer_2 50e-6}} 10 100e-6
+} -result 4
+
+test sizer-8.2 {a target just at the fixed groups' noise stops naming lp_noise, just over it gives a C2} -body {
+    list [refusal {coogm::sizer::c2_for_noise {groups {ota_1 30e-6 buffer_2 30e-6 bias 40e-6}} 10 50e-6}] \
+        [string is integer -strict [coogm::sizer::c2_for_noise {groups {ota_1 30e-6 buffer_2 30e-6 bias 40e-6}} 10 50.01e-6]]
+} -result {{lp_noise: the buffers and the bias alone give 50.0 uV against 50.0 uV} 1}
+
+test sizer-8.3 {the noisiest corner is found in either order} -body {
+    list [coogm::sizer::noisiest {typical {noise {total 80e-6}} fast_hot {noise {total 99e-6}}}] \
+        [coogm::sizer::noisiest {fast_hot {noise {total 99e-6}} typical {noise {total 80e-6}}}]
+} -result {{fast_hot 99e-6} {fast_hot 99e-6}}
+
+test sizer-8.4 {the chosen C2 is the least that met, and one unit fewer was tried and missed} -body {
+    set chosen [dict get $sizing capacitors c2]
+    set tried [dict get $sizing c2_tried]
+    puts "C2 tried: [dict map {units values} $tried {format "%s %.2f uV at %s" [dict get $values rows] [expr {1e6 * [dict get $values noise]}] [dict get $values corner]}]"
+    set met [lsort -integer [dict keys [dict filter $tried script {units values} {expr {[dict get $values rows] eq "met"}}]]]
+    list [expr {[lindex $met 0] == $chosen}] [expr {$chosen == 1 || [dict get $tried [expr {$chosen - 1}] rows] eq "missed"}]
+} -result {1 1}
+
+test sizer-8.5 {the predicted noise is within the spec's margin of the limit at every corner} -body {
+    set spec [coogm::sizer::read_spec [file join $root specs vdiba_biquad.tcl]]
+    set target [expr {[dict get $spec noise limit] * [dict get $spec noise margin]}]
+    lmap name $names {
+        expr {[dict get $sizing predictions $name noise total] <= $target ? [continue] : $name}
+    }
+} -result {}
+
 cleanupTests
