@@ -99,19 +99,19 @@ test noise-1.10 {the model carries every device of the biquad as a source, each 
 # the bench's split
 
 test noise-2.1 {the split sums each group's device spectra, leaving their parts out} -body {
-    set split [coogm::noise::bench_split [file join $root tests cases noise_density.raw]]
+    set split [coogm::noise::bench_split [file join $root tests cases noise_density.txt]]
     list [format %.4f [expr {1e6 * [dict get $split groups ota_1]}]] [format %.4f [expr {1e6 * [dict get $split groups buffer_2]}]] \
         [format %.4f [expr {1e6 * [dict get $split parts]}]] [format %.4f [expr {1e6 * [dict get $split spectrum]}]]
 } -result {39.7995 29.8496 49.7494 49.7494}
 
 test noise-2.2 {a garbled value, a missing section, an unknown device and a missing file each fail} -body {
-    lmap name {noise_density_garbled.raw noise_density_no_values.raw noise_density_stranger.raw noise_density_none.raw} {
+    lmap name {noise_density_garbled.txt noise_density_no_values.txt noise_density_stranger.txt noise_density_none.txt} {
         string map [list [file join $root tests cases]/ ""] [refusal {coogm::noise::bench_split [file join $root tests cases $name]}]
     }
-} -result {{noise_density_garbled.raw: '3.0e-08x' at point 1 is not a number} {noise_density_no_values.raw has no Variables or Values section} {device xa3.xbuffer.xm5 belongs to no group of the noise split} {no density file noise_density_none.raw}}
+} -result {{noise_density_garbled.txt: '3.0e-08x' at point 1 is not a number} {noise_density_no_values.txt has no Variables or Values section} {device xa3.xbuffer.xm5 belongs to no group of the noise split} {no density file noise_density_none.txt}}
 
 test noise-2.3 {parts just inside 0.5 % of vn_uvrms pass and just past fail, in both senses} -body {
-    set raw [file join $root tests cases noise_density.raw]
+    set raw [file join $root tests cases noise_density.txt]
     lmap name {inside_high outside_high inside_low outside_low} {
         set log [file join $root tests cases noise_log_$name.txt]
         expr {[catch {coogm::noise::bench_figures typical $log $raw}] ? "refused" : "accepted"}
@@ -119,7 +119,7 @@ test noise-2.3 {parts just inside 0.5 % of vn_uvrms pass and just past fail, in 
 } -result {accepted refused accepted refused}
 
 test noise-2.4 {a log with no vn_uvrms or with two fails} -body {
-    set raw [file join $root tests cases noise_density.raw]
+    set raw [file join $root tests cases noise_density.txt]
     lmap name {none twice} {
         string map [list [file join $root tests cases]/ ""] [refusal {coogm::noise::bench_figures typical [file join $root tests cases noise_log_$name.txt] $raw}]
     }
@@ -127,7 +127,7 @@ test noise-2.4 {a log with no vn_uvrms or with two fails} -body {
 
 test noise-2.5 {a corner that the sizing does not hold fails} -body {
     refusal {coogm::noise::bench_figures nokit_corner [file join $root tests cases noise_log_inside_high.txt] \
-        [file join $root tests cases noise_density.raw]}
+        [file join $root tests cases noise_density.txt]}
 } -result {the sizing has no noise prediction at corner 'nokit_corner'}
 
 # against ngspice

@@ -36,16 +36,16 @@ set names {frequency inoise_spectrum onoise_n.xdut.xa1.xota.xplus.nsg13_lv_nmos
     onoise_n.xdut.xa1.xota.xplus.nsg13_lv_nmos_idid onoise_n.xdut.xa2.xbuffer.xm5.nsg13_lv_pmos
     onoise_n.xdut.xa2.xbuffer.xm5.nsg13_lv_pmos_flicker onoise_spectrum}
 set rows [lmap f {1.0e+04 1.0e+05 1.0e+06} {list $f 1.0e-07 4.0e-08 4.0e-08 3.0e-08 0.0e+00 5.0e-08}]
-write $folder noise_density.raw [raw $names $rows]
+write $folder noise_density.txt [raw $names $rows]
 
 set garbled $rows
 lset garbled 1 4 3.0e-08x
-write $folder noise_density_garbled.raw [raw $names $garbled]
+write $folder noise_density_garbled.txt [raw $names $garbled]
 
-write $folder noise_density_stranger.raw [raw [lreplace $names 4 4 onoise_n.xdut.xa3.xbuffer.xm5.nsg13_lv_pmos] $rows]
+write $folder noise_density_stranger.txt [raw [lreplace $names 4 4 onoise_n.xdut.xa3.xbuffer.xm5.nsg13_lv_pmos] $rows]
 
 set text [raw $names $rows]
-write $folder noise_density_no_values.raw [string range $text 0 [string first Values: $text]-1]
+write $folder noise_density_no_values.txt [string range $text 0 [string first Values: $text]-1]
 
 set parts [expr {5e-8 * sqrt(990000.0) * 1e6}]
 foreach {name ratio} {inside_high 1.004 outside_high 1.006 inside_low 0.996 outside_low 0.994} {
