@@ -9,7 +9,7 @@ DRIVER := bin/coogm lib/coogm/layout.tcl lib/coogm/kit.tcl cells/leaf.tcl kits/i
 CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/toml.tcl lib/coogm/kit.tcl \
 	kits/ihp-sg13g2.tcl signoff/vdiba_biquad.limits.toml
 SIZER := bin/coogm lib/coogm/sizer.tcl lib/coogm/model.tcl lib/coogm/noise.tcl lib/coogm/netlist.tcl \
-	netlist/buffer.spice specs/vdiba_biquad.tcl build/tables/built
+	lib/coogm/bias.tcl kits/ihp-sg13g2.tcl specs/vdiba_biquad.tcl build/tables/built
 
 .PHONY: all layout tables sizing netlist netlist-copy behavioural buffer signoff test unit clean
 
@@ -50,7 +50,7 @@ build/sizing/vdiba_biquad.tcl: $(SIZER)
 # renews them
 netlist: build/netlist/vdiba.spice
 
-build/netlist/vdiba.spice: build/sizing/vdiba_biquad.tcl lib/coogm/netlist.tcl netlist/buffer.spice
+build/netlist/vdiba.spice: build/sizing/vdiba_biquad.tcl lib/coogm/netlist.tcl lib/coogm/bias.tcl
 	$(COOGM) netlist
 
 netlist-copy: netlist

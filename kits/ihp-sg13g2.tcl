@@ -9,6 +9,8 @@ dict set kit supply_nominal 1.2
 dict set kit spiceinit [file join $tech ngspice .spiceinit]
 dict set kit models mos [file join $tech ngspice models cornerMOSlv.lib]
 dict set kit models cap [file join $tech ngspice models cornerCAP.lib]
+dict set kit models mismatch [file join $tech ngspice models sg13g2_moslv_mismatch.lib]
+dict set kit sections mismatch {tt mos_tt_mismatch ss mos_ss_mismatch ff mos_ff_mismatch sf mos_sf_mismatch fs mos_fs_mismatch}
 dict set kit sections mos {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
 dict set kit sections cap {typ cap_typ wcs cap_wcs bcs cap_bcs}
 dict set kit devices nmos sg13_lv_nmos

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require coogm::noise
+package require coogm::bias
 
 set sizing [coogm::sizer::load]
 set limits [coogm::limits::corners]
@@ -80,10 +81,12 @@ test noise-1.8 {the flattener refuses a wrong node count and an unknown subcircu
 set typical [coogm::limits::find $limits typical]
 set figures [dict get [coogm::sizer::at_bias $sizing $typical [dict get $sizing currents ib]] figures]
 set text [coogm::tables::read_text [file join $root netlist vdiba_biquad.spice]]
-set operating [coogm::noise::bias_operating $sizing [list $typical] [scratch noise_operating]]
+set operating [coogm::noise::bias_operating $sizing [list $typical] [scratch noise_operating] \
+    [coogm::bias::netlist [dict get $sizing bias] [dict get $sizing capacitors side]]]
 
 test noise-1.9 {a bias device without op values fails naming it} -body {
-    set partial [dict remove [dict get $operating typical] xbias.xbranch_2.xservo.xtail]
+    set partial [dict get $operating typical]
+    dict unset partial devices xbias.xbranch_2.xservo.xtail
     refusal {coogm::noise::build $sizing $figures $partial $typical $text}
 } -result {no operating values for device xbias.xbranch_2.xservo.xtail}
 
@@ -94,7 +97,7 @@ test noise-1.10 {the model carries every device of the biquad as a source, each 
         dict incr counts [lindex $source 1]
     }
     lsort -stride 2 $counts
-} -result {bias 39 buffer_1 2 buffer_2 2 ota_1 4 ota_2 4 tails 4}
+} -result {bias 47 buffer_1 2 buffer_2 2 ota_1 4 ota_2 4 tails 4}
 
 # the bench's split
 

@@ -9,6 +9,7 @@ XBIAS vdd 0 ibuf vref vg1 vg2 buffer_bias
 
 .control
 set num_threads=1
+.include seed.control
 op
 let buffer_2 = 1e6 * abs(@n.xb2.xm6.nsg13_lv_pmos[ids])
 let buffer_1 = 1e6 * abs(@n.xb1.xm6.nsg13_lv_pmos[ids])

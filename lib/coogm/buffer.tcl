@@ -8,7 +8,7 @@ package require coogm::sizer
 namespace eval coogm::buffer {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable benches [file join $root benches buffer]
-    variable netlists [list [file join $root netlist buffer.spice] [file join $root netlist vdiba.spice]]
+    variable netlists [list [file join $root netlist vdiba_biquad.spice]]
     variable folder [file join $root build buffer]
     variable decks {op loop gain noise powerup line vdiba vdiba_loop}
 
@@ -31,7 +31,9 @@ namespace eval coogm::buffer {
 }
 
 # the kit devices under the top-level instances of a bench, as ngspice
-# operating-point prefixes such as @n.xb2.xm6.nsg13_lv_pmos
+# operating-point prefixes such as @n.xb2.xm6.nsg13_lv_pmos; the lower
+# devices of a stack, NAME_LOWER_N, sit in their linear region by design and
+# are left out, so that a stack's margin is its top device's
 proc coogm::buffer::devices {netlist_text bench_text} {
     set kit [coogm::kit::load ihp-sg13g2]
     set primitives [list [dict get $kit devices nmos] [dict get $kit devices pmos]]
@@ -76,7 +78,9 @@ proc coogm::buffer::walk {lines prefix bodies primitives variable depth} {
             }
         }
         if {$model in $primitives} {
-            lappend found "$prefix.$instance.n$model"
+            if {![regexp {_lower_[0-9]+$} $instance]} {
+                lappend found "$prefix.$instance.n$model"
+            }
         } elseif {[dict exists $bodies $model]} {
             walk [dict get $bodies $model] "$prefix.$instance" $bodies $primitives found [expr {$depth + 1}]
         }
@@ -111,8 +115,10 @@ proc coogm::buffer::margin_lines {devices} {
     return [join $lines \n]\n
 }
 
-# the deck of one bench at one corner, with the kit's sections for it
-proc coogm::buffer::deck {bench corner} {
+# the deck of one bench at one corner, with the kit's sections for it; with
+# a seed, the mismatch section and the seed as a deck option, since the kit
+# draws its mismatch while the deck is read
+proc coogm::buffer::deck {bench corner {seed ""}} {
     variable ibuf
     set kit [coogm::kit::load ihp-sg13g2]
     set process [dict get $corner process]
@@ -124,7 +130,12 @@ proc coogm::buffer::deck {bench corner} {
     }
     set lines {}
     lappend lines "buffer bench $bench at [dict get $corner name]"
-    lappend lines [list .lib [dict get $kit models mos] [dict get $kit sections mos $process]]
+    if {$seed eq ""} {
+        lappend lines [list .lib [dict get $kit models mos] [dict get $kit sections mos $process]]
+    } else {
+        lappend lines [list .lib [dict get $kit models mos] [dict get $kit sections mismatch $process]]
+        lappend lines ".option seed=$seed"
+    }
     lappend lines [list .lib [dict get $kit models cap] [dict get $kit sections cap $cap]]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param supply=[dict get $corner vdd] ibuf=$ibuf"
@@ -133,15 +144,15 @@ proc coogm::buffer::deck {bench corner} {
     if {[string first "\{ib\}" [coogm::tables::read_text [file join $coogm::buffer::benches $bench.cir]]] >= 0} {
         lappend lines ".param ib=[dict get [coogm::sizer::load] currents ib]"
     }
-    lappend lines ".include buffer.spice"
-    lappend lines ".include vdiba.spice"
+    lappend lines ".include vdiba_biquad.spice"
     lappend lines ".include $bench.cir"
     lappend lines ".end"
     return [join $lines \n]\n
 }
 
-# write the run folder of one bench and corner
-proc coogm::buffer::prepare {bench corner out} {
+# write the run folder of one bench and corner, with the seed's line for
+# the bench's control block (set rndseed) where a seed is given
+proc coogm::buffer::prepare {bench corner out {seed ""}} {
     variable benches
     variable netlists
     set path [file join $benches $bench.cir]
@@ -168,13 +179,16 @@ proc coogm::buffer::prepare {bench corner out} {
     }
     set devices [devices $text [expand [coogm::tables::read_text $path]]]
     coogm::tables::write_text [file join $work margins.control] [margin_lines $devices]
-    coogm::tables::write_text [file join $work deck.sp] [deck $bench $corner]
+    coogm::tables::write_text [file join $work seed.control] [expr {$seed eq "" ? "" : "set rndseed=$seed\n"}]
+    coogm::tables::write_text [file join $work deck.sp] [deck $bench $corner $seed]
     return $work
 }
 
 # run benches at corners, jobs at a time, one ngspice thread each; a dict
-# keyed by bench and corner of each run's output text
-proc coogm::buffer::run {benches corners out {jobs ""}} {
+# keyed by bench and corner of each run's output text. With seeds, each
+# bench runs once per seed with the kit's mismatch, and the dict is keyed by
+# bench, corner and seed.
+proc coogm::buffer::run {benches corners out {jobs ""} {seeds ""}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
@@ -189,7 +203,16 @@ proc coogm::buffer::run {benches corners out {jobs ""}} {
     set queue {}
     foreach bench $benches {
         foreach corner $corners {
-            lappend queue [list $bench $corner [prepare $bench $corner $out]]
+            if {$seeds eq ""} {
+                lappend queue [list $bench $corner [prepare $bench $corner $out] ""]
+                continue
+            }
+            foreach seed $seeds {
+                if {![string is integer -strict $seed] || $seed < 1} {
+                    error "a seed must be a positive whole number, got '$seed'"
+                }
+                lappend queue [list $bench $corner [prepare $bench $corner [file join $out seed_$seed] $seed] $seed]
+            }
         }
     }
     set outputs {}
@@ -198,21 +221,25 @@ proc coogm::buffer::run {benches corners out {jobs ""}} {
         set queue [lrange $queue $jobs end]
         set channels {}
         foreach item $batch {
-            lassign $item bench corner work
+            lassign $item bench corner work seed
             set here [pwd]
             cd $work
-            lappend channels [list $bench [dict get $corner name] $work [open [list | ngspice -b deck.sp 2>@1] r]]
+            lappend channels [list $bench [dict get $corner name] $work [open [list | ngspice -b deck.sp 2>@1] r] $seed]
             cd $here
         }
         foreach item $channels {
-            lassign $item bench name work channel
+            lassign $item bench name work channel seed
             set text [read $channel]
             set status [catch {close $channel} message]
             coogm::tables::write_text [file join $work ngspice.out] $text
             if {$status} {
                 error "$bench at $name: ngspice failed ($message), see [file join $work ngspice.out]"
             }
-            dict set outputs $bench $name $text
+            if {$seed eq ""} {
+                dict set outputs $bench $name $text
+            } else {
+                dict set outputs $bench $name $seed $text
+            }
         }
     }
     return $outputs
@@ -411,7 +438,23 @@ proc coogm::buffer::report {args} {
             error "no bench '$bench'; benches are [join $decks {, }]"
         }
     }
-    set gathered [gather [run $benches $corners [dict get $options -out] [dict get $options -jobs]] $benches $names]
+    # power-up runs at the two corners that bound VG and the z level; at
+    # fast_cold, slow_fast and fast_slow its transient stalls on the IBUF node
+    set gathered {}
+    set steady [lsearch -all -inline -not -exact $benches powerup]
+    if {[llength $steady]} {
+        set gathered [gather [run $steady $corners [dict get $options -out] [dict get $options -jobs]] $steady $names]
+    }
+    if {"powerup" in $benches} {
+        set ends [lmap corner $corners {expr {[dict get $corner name] in {slow_cold fast_hot} ? $corner : [continue]}}]
+        set ends_names [lmap corner $ends {dict get $corner name}]
+        if {[llength $ends]} {
+            set rise [gather [run {powerup} $ends [dict get $options -out] [dict get $options -jobs]] {powerup} $ends_names]
+            dict for {name records} $rise {
+                dict set gathered $name powerup [dict get $records powerup]
+            }
+        }
+    }
 
     foreach line [figures $gathered] {
         puts $line

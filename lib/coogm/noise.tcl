@@ -7,7 +7,7 @@ package require coogm::kit
 namespace eval coogm::noise {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable boltzmann 1.380649e-23
-    variable quantities {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd sid sfl}
+    variable quantities {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd sid sfl vds vdss}
     variable points_per_decade 20
 
     # the groups of the split, by the instance path that a device name starts with
@@ -186,6 +186,10 @@ proc coogm::noise::op_deck {sizing corner netlist devices} {
     lappend lines ".include $netlist"
     lappend lines {*}[lrange [coogm::netlist::biquad_bench $sizing "op"] 2 end]
     lappend lines ".control" "set num_threads=1" "op"
+    foreach cell {xa2 xa1} {
+        lappend lines "print @n.xdut.$cell.xbuffer.xm6.n[dict get $kit devices pmos]\[ids\]"
+    }
+    lappend lines "print v(xdut.vg2) v(xdut.vg1)"
     dict for {name device} $devices {
         set model [dict get $device model]
         foreach quantity $quantities {
@@ -197,14 +201,13 @@ proc coogm::noise::op_deck {sizing corner netlist devices} {
 }
 
 # the bias devices' operating values at every corner, from one op deck per
-# corner of the biquad netlist that the sizing gives, run side by side in
-# folder: corner -> device -> row of the model's quantities
-proc coogm::noise::bias_operating {sizing corners folder} {
-    variable root
+# corner of the biquad netlist that the sizing and the bias subcircuits give,
+# run side by side in folder: corner -> {devices {device row} buffers
+# {buffer_2 current buffer_1 current}}
+proc coogm::noise::bias_operating {sizing corners folder bias} {
     variable quantities
     set netlist [file join $folder vdiba_biquad.spice]
     file mkdir $folder
-    set bias [coogm::tables::read_text [file join $root netlist buffer.spice]]
     coogm::tables::write_text $netlist [coogm::netlist::vdiba_biquad $sizing $bias]
     set devices [bias_devices [coogm::tables::read_text $netlist]]
 
@@ -257,7 +260,9 @@ proc coogm::noise::bias_devices {text} {
     return $devices
 }
 
-# an op run's printed values as rows with the tables' sums of capacitances
+# an op run's printed values: each bias device as a row with the tables'
+# sums of capacitances and its saturation margin, both M6 currents and both
+# gate levels
 proc coogm::noise::parse_operating {output devices} {
     variable quantities
     set printed {}
@@ -277,10 +282,25 @@ proc coogm::noise::parse_operating {output devices} {
         dict with values {
             dict set rows $name [dict create ids [expr {abs($ids)}] gm $gm gds $gds gmb $gmb \
                 cgg [expr {$cgg + $cgsol + $cgdol}] cgd [expr {$cgd + $cgdol}] cgs [expr {$cgs + $cgsol}] \
-                cdd [expr {$cdd + $cjd + $cgdol}] sid $sid sfl $sfl]
+                cdd [expr {$cdd + $cjd + $cgdol}] sid $sid sfl $sfl margin [expr {abs($vds) - abs($vdss)}]]
         }
     }
-    return $rows
+    set buffers {}
+    foreach cell {xa2 xa1} buffer {buffer_2 buffer_1} {
+        set key "$cell.xbuffer.xm6.nsg13_lv_pmos\[ids\]"
+        if {![dict exists $printed $key] || ![string is double -strict [dict get $printed $key]]} {
+            error "no current for $cell's M6"
+        }
+        dict set buffers $buffer [expr {abs([dict get $printed $key])}]
+    }
+    set gates {}
+    foreach node {vg2 vg1} {
+        if {![regexp -line "^v\\(xdut\\.$node\\)\\s*=\\s*(\\S+)\\s*\$" $output -> value] || ![string is double -strict $value]} {
+            error "no level of $node"
+        }
+        dict set gates $node $value
+    }
+    return [dict create devices $rows buffers $buffers gates $gates]
 }
 
 # the table row of a VDIBA or reference device of the biquad from the sizer's
@@ -338,10 +358,10 @@ proc coogm::noise::build {sizing figures operating corner text} {
         }
         lassign $nodes drain gate source bulk
         if {[group $name] eq "bias"} {
-            if {![dict exists $operating $name]} {
+            if {![dict exists $operating devices $name]} {
                 error "no operating values for device $name"
             }
-            set row [dict get $operating $name]
+            set row [dict get $operating devices $name]
             set count 1
             set junction 1.0
         } else {

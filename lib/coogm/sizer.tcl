@@ -55,7 +55,7 @@ proc coogm::sizer::read_spec {path} {
 
     set keys {{buffers buffer_2} {buffers buffer_1} f0 supply_current {loads buffer_2} {loads buffer_1}
         {bias ibuf} {bias unit w} {bias unit l} {bias unit fingers} {bias gate_units buffer_2} {bias gate_units buffer_1}
-        {bias current} {capacitors side} {choices tail_ratio} {choices tail_length} {choices tail_gm_id}
+        {bias current} {bias reference w} {bias reference l} {bias gate_budget buffer_2} {bias gate_budget buffer_1} {capacitors side} {choices tail_ratio} {choices tail_length} {choices tail_gm_id}
         {choices pair_lengths} {choices pair_finger} {choices mirror_finger}}
     if {[dict exists $spec biquad]} {
         set keys [list {biquad f0} {biquad q} {noise limit} {noise low} {noise high} {noise margin} {rows f0_nominal} {rows q} \
@@ -996,6 +996,7 @@ proc coogm::sizer::load_over_range {sizing corners tuned choices} {
 # supply rows that the predictions miss.
 proc coogm::sizer::biquad_at {spec corners c2 work} {
     package require coogm::noise
+    package require coogm::bias
     set design [design_corner $corners]
     set side [dict get $spec capacitors side]
     set unit [mim 1 $side $design]
@@ -1059,19 +1060,27 @@ proc coogm::sizer::biquad_at {spec corners c2 work} {
     dict set sizing capacitors c2_f [mim $c2 $side $design]
     dict set sizing biquad [dict get $spec biquad]
 
-    # the noise at OUT, with the bias devices from an op of this sizing's netlist
+    # the noise at OUT and the bias branches' figures, with the bias devices
+    # from an op of this sizing's netlist
+    dict set sizing bias [dict get $spec bias]
     set folder [file join $work c2_$c2]
-    set operating [coogm::noise::bias_operating $sizing $corners $folder]
+    set bias_text [coogm::bias::netlist [dict get $sizing bias] $side]
+    set operating [coogm::noise::bias_operating $sizing $corners $folder $bias_text]
     set text [coogm::tables::read_text [file join $folder vdiba_biquad.spice]]
     set band [dict get $spec noise]
+    set coefficients [coogm::bias::mismatch]
     foreach corner $corners {
         set name [dict get $corner name]
         dict set predictions $name noise [coogm::noise::predict $sizing [dict get $figures $name] \
             [dict get $operating $name] $corner $text [dict get $band low] [dict get $band high]]
-        dict set sizing bias_devices $name [dict map {device row} [dict get $operating $name] {
-            dict filter $row key ids gm gds sid sfl
+        dict set sizing bias_devices $name [dict map {device row} [dict get $operating $name devices] {
+            dict filter $row key ids gm gds sid sfl margin
         }]
+        set report [coogm::bias::corner_report $sizing $corner [dict get $operating $name] [dict get $figures $name] $coefficients]
+        dict set sizing bias_report $name $report
+        lappend misses {*}[coogm::bias::misses $report $name]
     }
+    coogm::bias::window $sizing $corners
     set target [expr {[dict get $band limit] * [dict get $band margin]}]
     lassign [noisiest $predictions] worst_corner worst
     if {$worst > $target} {
