@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, and one of the landed buffers in the closed loop with behavioural OTAs raised R4-2 and R4-3. The review of the table changes that followed raised R5-1 and R5-3, and a transistor-level biquad measured outside the project raised R6-2 and R6-3. Every finding below changed the design or its list of open items, and none eased a row of the specification.
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, and one of the landed buffers in the closed loop with behavioural OTAs raised R4-2 and R4-3. The review of the table changes that followed raised R5-1 to R5-4, and a transistor-level biquad measured outside the project raised R6-1 to R6-4. Every finding below changed the design or its list of open items, and none eased a row of the specification.
 
 The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
 
@@ -68,17 +68,17 @@ The last column names the test, bench or make target that covers each finding. W
      - high
      - The nMOS sinks under the buffer replicas lose their headroom. At slow_cold Vsg(IBUF) is about 0.53 V, so buffer 2's replica puts VG near VREF - Vsg and buffer 1's near VDD - 2 Vsg, both under the sink's saturation voltage. In the one-buffer probe (doc/probes.rst) M6 carries 58 % of its target in buffer 2 and 85 % in buffer 1 at slow_cold, and 83 % in buffer 2 at slow_hot. The same probe shows that a sink's copy follows its VDS from 0.78 of IBUF at VDSAT to 1.13 to 1.22 at 600 mV. Widening M5 and M6 tenfold brings Vsg under the limit but leaves buffer 2 at 83 % at slow_cold and buffer 1 up to 60 % high at fast_hot.
      - A servo drives VG so that a replica's source sits at its target, and the replica is fed from VDD, so no sink sits under VG. Rule for the buffer: each buffer's current within 5 % of its IBUF copy at every corner, every device saturated, and every IBUF copy that sets a buffer current within 2 % at every corner.
-     - benches/probes/replica_*.sp (the probe); benches/buffer/op.cir at seven corners, held by tests/buffer.test 1.2 to 1.5, with the misses listed in tests/misses.txt (coogm:case:buffer_sink_headroom)
+     - benches/probes/replica_*.sp (the probe); benches/buffer/op.cir at seven corners on the generated bias, held by tests/buffer.test 1.2 to 1.5, and the sizer's bias step at every corner (doc/sizer.rst), with the misses listed in tests/misses.txt (coogm:case:buffer_sink_headroom, coogm:case:servo_error)
    * - R2-2
      - high
      - The noise budget leaves out the replicas and their sinks. M6 follows VG with a gain near 1, so the replica's and the sink's noise reach W. In the one-buffer probe at typical, what is not M5 or M6 gives 133 uV rms at W2 from 10 kHz to 20 MHz against 45 uV from M5 and M6, and 282 uV at W1. With 10 pF from VG to VSS 54 uV and 84 uV remain, and with 1 MOhm then 10 pF 22 uV and 35 uV.
      - The servo's dominant pole on a MIM capacitor C_G from VG to VSS (10 to 30 kHz) filters the bias branch's noise. Rule for the noise model: a thermal and a flicker source for every replica, source, target, servo device and C_G's path, so that their share at OUT is predicted and not assumed.
-     - benches/probes/noise_typical.sp (the probe); benches/buffer/noise.cir at seven corners and tests/buffer.test 6.2; the noise model carries all 39 bias devices from an op of the netlist (tests/noise.test 1.10) and spec row lp_noise is met on the schematic; their share at OUT is the listed miss noise-3.5 (coogm:case:replica_noise)
+     - benches/probes/noise_typical.sp (the probe); benches/buffer/noise.cir at seven corners and tests/buffer.test 6.2; the sizer's bias noise at each open W against the noise bench at typical (tests/bias.test 5.3, -0.74 and -0.12 dB); the noise model carries all 47 bias devices from an op of the netlist (tests/noise.test 1.10) and spec row lp_noise is met on the schematic; their share at OUT, 3.4 to 4.5 uV, is under 10 uV at every corner (tests/noise.test 3.5)
    * - R3-1
      - high
      - A MOS capacitor cannot serve as C_G. Tied from VG to VSS it is in depletion at a VG of 0.13 V and gives about an eighth of its nominal value, so M6's gate capacitance drags VG along with W, the buffer gain in band rises near 1.4 and Q reaches about 0.83 at slow_cold. Tied to VDD it couples supply steps into VG and leaks tens of nA into it at fast_hot.
      - C_G is made of MIM units from VG to VSS, sized so that C_gw / (C_gw + C_G) stays under 0.05 at every corner, with the area budget raised to match.
-     - benches/buffer/gain.cir at seven corners, held by tests/buffer.test 1.6; spec rows lp_q and area, not built yet
+     - benches/buffer/gain.cir at seven corners, held by tests/buffer.test 1.6; the sizer's k at every corner (coogm::bias::misses, tests/bias.test 4.2); spec row lp_q, met on the schematic; spec row area, not built yet
    * - R3-2
      - high
      - With the buffers in weak inversion the z level runs from 0.67 V at slow_cold to 1.15 V at fast_hot. At fast_hot A2's pair then has less VDS than its saturation voltage under a load at gm/ID 12, and its gm falls by about a third.
@@ -98,7 +98,7 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - A pMOS-input servo for buffer 1 has no tail headroom at slow_cold, since its inputs sit at the z level of 0.67 V.
      - Buffer 1's servo takes an nMOS input pair and an output stage that reaches its lowest VG. Servo tails set only the servo's bandwidth and are exempt from the 2 % copy rule.
-     - benches/buffer/op.cir at slow_cold, held by tests/buffer.test 1.5 (servo tails and outputs saturated; servo 2's output sink is the listed miss)
+     - the generated servo_n has an nMOS pair (lib/coogm/bias.tcl); benches/buffer/op.cir at slow_cold, held by tests/buffer.test 1.5 (servo tails saturated; both output sinks are the listed miss buffer-1.5)
    * - R4-1
      - high
      - The tables' gate capacitance was PSP's intrinsic cgg alone, without the overlaps cgsol and cgdol that the model reports apart. At nMOS L 0.13 um, gm/ID 15, VDS 0.75 V at typical the table gave 1.20 fF and ft 60 GHz, where an AC run of the gate gives 7.27 fF and ft is near 9.9 GHz. The z-node parasitics, M6's gate capacitance behind k, the mirror doublets and the buffer poles would all come out several times low. The ft test read gm and cgg from an op of the same device, so it could not fail.
@@ -108,7 +108,7 @@ The last column names the test, bench or make target that covers each finding. W
      - medium
      - The hand-drawn bias puts 12.5 to 21.9 uV rms at OUT (behavioural OTAs, seven corners) against under 10 uV in the noise budget. Servo 1 crosses unity up to 222 kHz, so its folding devices' noise reaches the band where the filter loop suppresses little. The bias also lifts Q and f0, since VG is not an AC ground at f0.
      - Generated servos crossing unity at 10 to 30 kHz with long, low-gm folding and mirror devices; the noise model carries every bias device; the sizer's beta takes the gain at f0.
-     - tests/noise.test 3.5 (the bias group of the noise_lp split at every corner under 10 uV), a listed miss at 14.2 to 21.9 uV until the bias is generated (coogm:case:replica_noise); spec rows lp_noise and noise_prediction, met on the schematic; tests/sizer.test 6.1 for Q
+     - tests/noise.test 3.5 (the bias group of the noise_lp split under 10 uV at every corner: 3.4 to 4.5 uV with the generated servos crossing unity at 9 to 28 kHz, against 14.2 to 21.9 uV with the hand-drawn ones); spec rows lp_noise and noise_prediction, met on the schematic; tests/sizer.test 6.1 for Q
    * - R4-3
      - medium
      - ngspice 45 prints wrong integrated noise totals per PSP device and lists each device's flicker entry twice, so a split or a prediction check built on those totals reports nonsense.
@@ -118,11 +118,25 @@ The last column names the test, bench or make target that covers each finding. W
      - The grid stopped at 0.75 V of VDS and 0.4 V of VSB, and a lookup off it is an error. A2's input pair sits at VSB 0.57 V at typical and 0.9 V at fast_hot, A2's tail sees the same as VDS, buffer 1's M6 and replica see 0.81 to 1.15 V of VSD and servo_p's drive up to 0.95 V, so the sizer would stop at typical on the device that sets w0.
      - VDS to 1.35 V and VSB to 1 V with coarser steps above 0.75 V and 0.4 V, L to 10 um, still one model load per corner. Devices narrower than 1 um, longer than 10 um or stacked are simulated by the sizer and never looked up.
      - tests/tables.test 3.7 (a lookup at VSB 0.9 V and VDS 1.1 V at every corner, both devices), 4.3, 4.4 and 4.12 (VDS 1.4 V, VSB 1.05 V and L 10.01 um refused with the axis named); the sizer's check of every device on the grid at every corner, not built yet (coogm:sizer:sizing)
-   * - R5-3
+   * - R5-2
+     - medium
+     - Narrow and stacked devices do not scale from 5 um fingers: a 0.15/10 um device against the scaled table is +11 % at typical, -47 % at slow_cold and +83 % at fast_hot, and a stack of twelve carries 0.47 to 0.80 of one device twelve times as long.
+     - Devices narrower than 1 um, longer than 10 um or stacked are simulated by the sizer at their bias point, one op deck per corner, and never looked up.
+     - the sizer's bias step takes every bias device from an op of the biquad per corner (coogm::noise::bias_operating); tests/bias.test 5.4 holds those currents against an op of the committed netlist at seven corners, and 5.1 the servo loops built from them against the loop bench
      - high
      - OUT carries about 2.2 pF, not 1.24 pF, and buffer 2's pole sits at 16 to 26 f0, so a rule of buffer poles above 30 f0 cannot hold within the supply limit.
      - The 30 f0 rule is dropped. The sizer's model carries OUT's real capacitance (the load, A1's v- gate, M5's drain, M6's gate to W) and every device's capacitances, and the predistortion takes the excess phase at typical.
      - tests/sizer.test 6.3 (each buffer's phase at 2 MHz against the gain bench within 0.3 degrees at every corner) and 6.1 (Q within 0.03 of ac_lp at every corner)
+   * - R5-4
+     - medium
+     - A 10 to 30 kHz servo window (3:1) cannot hold: the landed servo 1 spans 45 to 155 kHz and servo 2 43 to 105 kHz, a weak-inversion gm from copies of IBUF falls as 1/T and C_G spreads 1.22:1.
+     - The window is 3 to 30 kHz, the upper bound for the noise and the lower one for power-up under 1 ms.
+     - the sizer's unity-gain frequency at every corner, which stops the sizing outside the window (coogm::bias::window, tests/bias.test 4.4); tests/bias.test 5.1 (loop bench at seven corners within 20 % of the sizer and inside the window: 9.0 to 28.0 kHz) and 5.2 (power-up within 1 ms at slow_cold and fast_hot)
+   * - R6-1
+     - high
+     - The buffer currents spread far past the 5 % rule under mismatch, buffer 1 by 35 % and buffer 2 by 18 % one sigma over 30 samples, set by the servos' random offsets of 10.6 and 5.8 mV.
+     - Each servo's input-referred random offset is at most 1 mV one sigma, with large input pairs and low-gm, large-area folding and mirror devices, predicted from the kit's mismatch coefficients.
+     - the sizer's offset sigma at every corner (coogm::bias::offset_sigma, tests/bias.test 3.2); tests/bias.test 6.1 and 6.2 (30 samples at typical): servo 2 at 0.55 mV against 0.59 mV predicted; servo 1 at 7.77 mV and the buffer currents at 7.28 % and 28.35 % are the listed misses bias-6.1 and bias-6.2 (coogm:case:servo_1_offset)
    * - R6-2
      - medium
      - At the bias that tunes f0 to 2 MHz the OTA tails leave the current that the load was matched to, so the OTA outputs move off the z level and buffer 1 runs 7 to 9 % over its copy at the hot corners.
@@ -133,3 +147,8 @@ The last column names the test, bench or make target that covers each finding. W
      - The OTA tails and the IB reference diodes put 7 to 14.5 uV at OUT, which the noise budget did not count, and A2's tail carries 9 to 17 % more than A1's, since the two tails sit at different VDS.
      - Tails and reference diodes are a group of the noise model and of the bench's split, and the sizer sizes each tail at its own VDS.
      - the tails group of the model against the noise_lp split at typical and slow_hot (tests/noise.test 3.3, 9.14 against 9.37 uV and 10.65 against 10.96 uV); each tail at its own VDS in coogm::sizer::ota, held by tests/sizer.test 5.4
+   * - R6-4
+     - medium
+     - In ngspice 45 the kit draws its mismatch while the deck is read, and ``set rndseed`` alone gave a new draw on every run, so a Monte Carlo run was not repeatable. ``.option seed=N`` in the deck fixes the draw.
+     - Every Monte Carlo deck of the project writes its seed as a deck option as well.
+     - coogm::buffer::run with seeds writes both (lib/coogm/buffer.tcl); tests/bias.test 6.3 (two runs with one seed agree, two seeds differ) and 6.4 (a seed that is not a positive whole number is refused)

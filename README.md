@@ -42,7 +42,7 @@ The inverting buffers and their bias are run with
 
     bin/coogm buffer [-benches NAMES] [-corners NAMES] [-out FOLDER] [-jobs N]
 
-doc/buffer.rst describes the circuit in netlist/buffer.spice, the rules it is held to and its results at each corner.
+doc/buffer.rst describes the buffers and their bias, which lib/coogm/bias.tcl generates from the spec into netlist/vdiba_biquad.spice, the rules they are held to and their results at each corner.
 
 The biquad and its VDIBA are sized and written with
 
