@@ -478,6 +478,8 @@ tests/buffer.test runs op, loop and gain at the seven corners and holds the rule
 
 The output sinks are the rule that the kit makes hardest. At slow_cold VG2 sits at 0.130 V. A sink that copies a diode runs at the diode's density, and a diode that keeps 20 mV of margin at fast_hot needs about 1.5 uA per unit W/L at L 2 um, where a copy's VDSAT at slow_cold is 0.11 to 0.125 V. A sink in weak inversion on its own diode (attempt 15 below) kept 28.9 mV at slow_cold, but its diode then fell 87 mV under VDSAT at fast_hot, and the leakage of nA devices at 125 C set servo 2's error to 1.6 mV there.
 
+At fast_hot the gate current of M6 gives VG a conductance that the loop must overcome: 2.4 nS for buffer 1's 10 units at VG1 0.977 V and 2.6 nS for buffer 2's 20 units at VG2 0.489 V, from two op runs 1 mV apart of a lone M6 at those levels (0.34 nS at typical, 0.11 nS at slow_cold for buffer 1). A loop gain of 60 dB then needs an overall transconductance of 2.4 uS into VG1, which with 12 pF is a unity-gain frequency of 32 kHz at fast_hot, and the unity-gain frequency at fast_cold runs about three times that at fast_hot. With the landed 12 pF, 60 dB at fast_hot and 30 kHz at fast_cold cannot both hold; attempt 23, at 51 kHz at fast_hot, reached 68 dB there. Servo 2, with 23 pF, sits at 61.4 dB.
+
 Servo 1's first stage is the landed one. Its random offset, 7.8 mV one sigma in the Monte Carlo runs (doc/sizer.rst), comes from its fold sources, which carry 4.5 times the pair's current at gm/ID 28, and from its 0.15 um loads, whose width mismatch the kit draws once for all three repeats. Servo 2, whose folds and loads were redesigned, measured 0.55 mV.
 
 Attempts
@@ -568,6 +570,15 @@ The generated bias took these further attempts for the unity-gain window and the
    * - 22
      - divider 50 to 72, drive 0.15/3 um, sink of six or seven 100 or 110 um devices
      - 66 and six of 110 um: unity 9.0 to 28.0 kHz; kept. Seven devices and dividers of 62 and 72 stalled the power-up transient at slow_cold
+   * - 23
+     - servo_n with pair 4/16 um, folds 52/4 um on T1 at 0.33 uA, loads 1.2/75 um, stage 0.3/15 um, divider 16, sink of five 0.15/100 um
+     - offset sigma 1.33 mV in the model at typical; unity 37 to 104 kHz, PM 35 to 57 degrees, 55 to 87 dB, error 1.7 mV at fast_hot
+   * - 24
+     - attempt 23 with the tail at 86 nA, folds 28/8 um, loads 0.6/75 um, divider 8
+     - offset sigma 1.04 mV; unity 28 to 103 kHz, PM 12 to 56 degrees; the pair 67 mV under VDSAT at fast_hot
+   * - 25
+     - attempt 24 with shunt diodes 0.15/37 um, divider 2, a 0.15/125 um sink
+     - unity 3.4 to 21 kHz, PM 84 to 89 degrees, but 44 to 64 dB, errors up to 5.5 mV, the pair and loads out of saturation at fast_hot, and the power-up stalled
 
 Second opinions
 ---------------

@@ -223,47 +223,53 @@ proc coogm::bias::current_sigma {coefficients type parameters gm ids} {
     return [expr {hypot($gm * $vt, $ids * $relative)}]
 }
 
-# the loop of one servo broken at its sense input, as the loop bench breaks
-# it: bank and branch, every device at its op values, M6's gate on VG with W
-# held by the filter loop, SENSE driven and S the output
-proc coogm::bias::loop_circuit {bias side number operating corner gate_load} {
-    set text [netlist $bias $side]
-    if {$number == 2} {
-        append text ".subckt servo_loop VDD VSS IBUF VREF SENSE\nXBANK VDD VSS IBUF NB T1 PCAS buffer_bank\n"
-        append text "XBRANCH_2 VDD VSS VREF SENSE S VG NB IBUF T1 PCAS buffer_branch_2\n.ends\n"
-    } else {
-        append text ".subckt servo_loop VDD VSS IBUF VREF SENSE\nXBANK VDD VSS IBUF NB T1 PCAS buffer_bank\n"
-        append text "XBRANCH_1 VDD VSS T1 SENSE S VG NB T1 PCAS buffer_branch_1\n.ends\n"
-    }
-    set devices [coogm::noise::flatten [coogm::noise::subcircuits $text] servo_loop]
+# a small-signal circuit of flattened bias devices at their op values, the
+# op's names being prefix and the device's path: held nodes and any further
+# nodes given, cap_cmim units as capacitors. Returns {circuit devices}, each
+# MOS device as {nodes parameters row type}.
+proc coogm::bias::operating_circuit {devices operating prefix side corner held {more {}}} {
     set kit [coogm::kit::load ihp-sg13g2]
-    set held {vdd {0.0 0.0} vss {0.0 0.0} vref {0.0 0.0} sense {1.0 0.0}}
-    set nodes {}
+    set nodes $more
     dict for {name device} $devices {
         lappend nodes {*}[dict get $device nodes]
     }
     set unknowns [lmap node [lsort -unique $nodes] {expr {[dict exists $held $node] ? [continue] : $node}}]
     set circuit [coogm::model::circuit $unknowns $held]
-    set servo {}
+    set mos {}
     dict for {name device} $devices {
         set parameters [dict get $device parameters]
         if {[dict get $device model] eq [dict get $kit devices mim]} {
-            set units [expr {int([dict get $parameters m])}]
-            set circuit [coogm::model::capacitor $circuit {*}[dict get $device nodes] [coogm::sizer::mim $units $side $corner]]
+            set circuit [coogm::model::capacitor $circuit {*}[dict get $device nodes] \
+                [coogm::sizer::mim [expr {int([dict get $parameters m])}] $side $corner]]
             continue
         }
-        if {![dict exists $operating devices xbias.$name]} {
-            error "no operating values for device xbias.$name"
+        if {![dict exists $operating devices $prefix$name]} {
+            error "no operating values for device $prefix$name"
         }
-        set row [dict get $operating devices xbias.$name]
+        set row [dict get $operating devices $prefix$name]
         set circuit [coogm::model::mos $circuit {*}[dict get $device nodes] $row]
-        if {[string match xbranch_$number.xservo.* $name]} {
-            dict set servo $name [dict create nodes [dict get $device nodes] parameters $parameters row $row \
-                type [expr {[dict get $device model] eq [dict get $kit devices nmos] ? "nmos" : "pmos"}]]
-        }
+        dict set mos $name [dict create nodes [dict get $device nodes] parameters $parameters row $row \
+            type [expr {[dict get $device model] eq [dict get $kit devices nmos] ? "nmos" : "pmos"}]]
     }
+    return [list $circuit $mos]
+}
+
+# the loop of one servo broken at its sense input, as the loop bench breaks
+# it: bank and branch, every device at its op values, M6's gate on VG with W
+# held by the filter loop, SENSE driven and S the output
+proc coogm::bias::loop_circuit {bias side number operating corner gate_load} {
+    set text [netlist $bias $side]
+    append text ".subckt servo_loop VDD VSS IBUF VREF SENSE\nXBANK VDD VSS IBUF NB T1 PCAS buffer_bank\n"
+    if {$number == 2} {
+        append text "XBRANCH_2 VDD VSS VREF SENSE S VG NB IBUF T1 PCAS buffer_branch_2\n.ends\n"
+    } else {
+        append text "XBRANCH_1 VDD VSS T1 SENSE S VG NB T1 PCAS buffer_branch_1\n.ends\n"
+    }
+    set devices [coogm::noise::flatten [coogm::noise::subcircuits $text] servo_loop]
+    set held {vdd {0.0 0.0} vss {0.0 0.0} vref {0.0 0.0} sense {1.0 0.0}}
+    lassign [operating_circuit $devices $operating xbias. $side $corner $held] circuit mos
     set circuit [coogm::model::capacitor $circuit vg vss $gate_load]
-    return [list $circuit $servo]
+    return [list $circuit [dict filter $mos key xbranch_$number.xservo.*]]
 }
 
 # loop gain S over SENSE, sign turned so that a negative feedback is positive
@@ -449,30 +455,13 @@ proc coogm::bias::open_noise {sizing corner operating figures {load 1.24e-12}} {
     set text [netlist [dict get $sizing bias] $side]
     append text ".subckt open_w VDD VSS IBUF VREF\nXBIAS VDD VSS IBUF VREF VG1 VG2 buffer_bias\n.ends\n"
     set devices [coogm::noise::flatten [coogm::noise::subcircuits $text] open_w]
-    set kit [coogm::kit::load ihp-sg13g2]
     set held {vdd {0.0 0.0} vss {0.0 0.0} vref {0.0 0.0} z2 {0.0 0.0} z1 {0.0 0.0}}
-    set nodes {w2 w1}
-    dict for {name device} $devices {
-        lappend nodes {*}[dict get $device nodes]
-    }
-    set unknowns [lmap node [lsort -unique $nodes] {expr {[dict exists $held $node] ? [continue] : $node}}]
-    set circuit [coogm::model::circuit $unknowns $held]
-    set sources {}
-    dict for {name device} $devices {
-        set parameters [dict get $device parameters]
-        if {[dict get $device model] eq [dict get $kit devices mim]} {
-            set circuit [coogm::model::capacitor $circuit {*}[dict get $device nodes] \
-                [coogm::sizer::mim [expr {int([dict get $parameters m])}] $side $corner]]
-            continue
-        }
-        if {![dict exists $operating devices $name]} {
-            error "no operating values for device $name"
-        }
-        set row [dict get $operating devices $name]
-        lassign [dict get $device nodes] drain gate source bulk
-        set circuit [coogm::model::mos $circuit $drain $gate $source $bulk $row]
-        lappend sources [list $name bias $drain $source [dict get $row sid] [dict get $row sfl]]
-    }
+    lassign [operating_circuit $devices $operating "" $side $corner $held {w2 w1}] circuit mos
+    set sources [lmap {name device} $mos {
+        set row [dict get $device row]
+        lassign [dict get $device nodes] drain gate source
+        list $name bias $drain $source [dict get $row sid] [dict get $row sfl]
+    }]
     foreach buffer {buffer_2 buffer_1} w {w2 w1} z {z2 z1} gate {vg2 vg1} {
         set levels [dict get $figures levels $buffer]
         set units [dict get $levels units]
@@ -484,20 +473,7 @@ proc coogm::bias::open_noise {sizing corner operating figures {load 1.24e-12}} {
     set band [coogm::noise::band 1e4 2e7 10]
     set result {}
     foreach buffer {buffer_2 buffer_1} w {w2 w1} {
-        set values {}
-        foreach f $band {
-            set z [coogm::model::impedances $circuit $f $w]
-            set sum 0.0
-            foreach source $sources {
-                lassign $source name group drain source_node sid sfl
-                set at_drain [expr {[dict exists $z $drain] ? [dict get $z $drain] : {0.0 0.0}}]
-                set at_source [expr {[dict exists $z $source_node] ? [dict get $z $source_node] : {0.0 0.0}}]
-                set gain [coogm::model::magnitude [coogm::model::sub $at_source $at_drain]]
-                set sum [expr {$sum + $gain * $gain * ($sid + $sfl / $f)}]
-            }
-            lappend values $sum
-        }
-        dict set result $buffer [expr {sqrt([coogm::noise::integrate $band $values])}]
+        dict set result $buffer [dict get [coogm::noise::totals [coogm::noise::densities $circuit $sources $band $w]] total]
     }
     return $result
 }

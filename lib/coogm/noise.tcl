@@ -377,12 +377,12 @@ proc coogm::noise::build {sizing figures operating corner text} {
     return [list $circuit $sources]
 }
 
-# the output noise density at OUT by group at each frequency of a list:
-# f -> group -> V2/Hz
-proc coogm::noise::densities {circuit sources frequencies} {
+# the output noise density at a node, OUT unless given, by group at each
+# frequency of a list: f -> group -> V2/Hz
+proc coogm::noise::densities {circuit sources frequencies {output out}} {
     set result {}
     foreach f $frequencies {
-        set z [coogm::model::impedances $circuit $f out]
+        set z [coogm::model::impedances $circuit $f $output]
         set by_group {}
         foreach source $sources {
             lassign $source name group drain source_node sid sfl
@@ -578,17 +578,7 @@ proc coogm::noise::bench_figures {corner log raw {path ""}} {
     if {![dict exists $sizing predictions $corner noise total]} {
         error "the sizing has no noise prediction at corner '$corner'"
     }
-    if {![file exists $log]} {
-        error "no log $log"
-    }
-    set found [regexp -all -inline -line {^vn_uvrms\s*=\s*(\S+)\s*$} [coogm::tables::read_text $log]]
-    if {[llength $found] != 2} {
-        error "$log holds [expr {[llength $found] / 2}] vn_uvrms lines, not one"
-    }
-    set simulated [lindex $found 1]
-    if {![string is double -strict $simulated] || $simulated <= 0} {
-        error "$log gives vn_uvrms as '$simulated'"
-    }
+    set simulated [coogm::sizer::log_value $log vn_uvrms]
     set split [bench_split $raw]
     set parts [expr {1e6 * [dict get $split parts]}]
     if {abs($parts / $simulated - 1) > 0.005} {

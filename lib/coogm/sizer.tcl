@@ -715,19 +715,25 @@ proc coogm::sizer::gm_error {corner log {path ""}} {
     if {![dict exists $sizing corners $corner a1 gm]} {
         error "the sizing has no corner '$corner'"
     }
+    set simulated [log_value $log gm_us]
+    set predicted [expr {1e6 * [dict get $sizing corners $corner a1 gm]}]
+    return [format "predict_error_pct = %.4f" [expr {100.0 * ($predicted / $simulated - 1)}]]
+}
+
+# the one positive number that a log prints as "name = number"
+proc coogm::sizer::log_value {log name} {
     if {![file exists $log]} {
         error "no log $log"
     }
-    set found [regexp -all -inline -line {^gm_us\s*=\s*(\S+)\s*$} [coogm::tables::read_text $log]]
+    set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" [coogm::tables::read_text $log]]
     if {[llength $found] != 2} {
-        error "$log holds [expr {[llength $found] / 2}] gm_us lines, not one"
+        error "$log holds [expr {[llength $found] / 2}] $name lines, not one"
     }
-    set simulated [lindex $found 1]
-    if {![string is double -strict $simulated] || $simulated <= 0} {
-        error "$log gives gm_us as '$simulated'"
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$log gives $name as '$value'"
     }
-    set predicted [expr {1e6 * [dict get $sizing corners $corner a1 gm]}]
-    return [format "predict_error_pct = %.4f" [expr {100.0 * ($predicted / $simulated - 1)}]]
+    return $value
 }
 
 # the capacitance of a number of cap_cmim units at a corner: area and
