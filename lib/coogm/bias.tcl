@@ -5,8 +5,6 @@ package require coogm::noise
 package require coogm::tables
 
 namespace eval coogm::bias {
-    variable pi 3.141592653589793
-
     # rules of the buffer bias: servo gain in dB, unity-gain window in Hz,
     # phase margin in degrees, offset sigma and saturation margin in V, the
     # gate capacitor's share k, buffer current against its copy and against
