@@ -579,6 +579,20 @@ The generated bias took these further attempts for the unity-gain window and the
    * - 25
      - attempt 24 with shunt diodes 0.15/37 um, divider 2, a 0.15/125 um sink
      - unity 3.4 to 21 kHz, PM 84 to 89 degrees, but 44 to 64 dB, errors up to 5.5 mV, the pair and loads out of saturation at fast_hot, and the power-up stalled
+   * - 26
+     - servo_n with pair 3/16 um, folds 52/4 um, cascodes 3.3/0.5 um, loads 1.2/40 um with shunts of two 0.15/40 um in series, stage 0.3/15 um, divider 9, sink of three 0.15/90 um
+     - offset sigma 1.80 mV in the model; unity 7 to 22 kHz, PM 85 to 87 degrees, 51.5 to 68.9 dB, errors 0.74 to 2.77 mV, sink 3.7 mV under VDSAT at slow_cold
+   * - 27
+     - attempt 26 with pair 4/21 um, folds 52/8 um at 0.27 uA, cascodes 2/0.5 um, divider units 0.6/3 um and drive 0.6/12 um
+     - offset sigma 0.83 mV in the model; unity 5.9 to 15.9 kHz, PM 83 to 87 degrees, 66 to 74 dB but 48.9 dB at fast_hot, errors -0.84 to -2.9 mV, the pair, load diode and shunts out of saturation at fast_hot
+   * - 28
+     - attempt 27 with the stage 0.8/40 um, divider 5 and a sink of four 0.15/40 um, all at the loads' length
+     - offset sigma 0.81 mV; unity 10.5 to 26.4 kHz, PM 71 to 73 degrees, 70 to 76 dB but 52.7 dB at fast_hot; errors from +1.42 mV at slow_cold to -2.54 mV at fast_hot; the same devices out of saturation at fast_hot
+   * - 29
+     - loads 0.6/60 um at the landed density, shunts 0.15/60 um, divider of 0.6/12 um units, sink of eight 0.15/60 um
+     - offset sigma 1.01 mV; unity 3.0 to 7.2 kHz, 42.6 to 69 dB, errors +2.3 mV at slow_cold and -3.8 mV at fast_hot; power-up stalled
+
+Attempts 27 and 28 show that a first stage of large pair and fold areas, folds at 1.6 times the pair's current and wide loads brings servo 1's offset under 1 mV in the model. At the lower branch current the loads and shunts fall into weak inversion, which at fast_hot puts the diodes under VDSAT and lets the errors follow the corner, so none of them was kept.
 
 Second opinions
 ---------------

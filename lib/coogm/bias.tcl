@@ -116,10 +116,9 @@ proc coogm::bias::netlist {bias side} {
     lappend lines ".ends"
     lappend lines ""
 
-    lappend lines "* servo of buffer 1: nMOS pair folded into pMOS cascodes, nMOS mirror load"
-    lappend lines "* with a shunt diode on each side where the design has one, and a push-pull"
-    lappend lines "* output: the stage's current divided in a pMOS mirror drives VG, a sink on"
-    lappend lines "* the load diode's gate pulls it"
+    lappend lines "* servo of buffer 1: nMOS pair folded into pMOS cascodes, nMOS mirror load,"
+    lappend lines "* and a push-pull output: the stage's current divided in a pMOS mirror"
+    lappend lines "* drives VG, a sink on the load diode's gate pulls it"
     lappend lines ".subckt servo_n VDD VSS PLUS MINUS OUT NB PCAS TP"
     lappend lines [device XTAIL tail NB VSS VSS nmos [size $bias servo_1 tail]]
     lappend lines [device XPLUS fold_d PLUS tail VSS nmos [size $bias servo_1 pair]]
@@ -130,10 +129,6 @@ proc coogm::bias::netlist {bias side} {
     lappend lines [device XCASCODE_X x PCAS fold_x fold_x pmos [size $bias servo_1 cascode]]
     lappend lines [device XLOAD_D d d VSS VSS nmos [size $bias servo_1 load]]
     lappend lines [device XLOAD_X x d VSS VSS nmos [size $bias servo_1 load]]
-    if {[dict exists $bias servo_1 shunt]} {
-        lappend lines [device XSHUNT_D d d VSS VSS nmos [size $bias servo_1 shunt]]
-        lappend lines [device XSHUNT_X x x VSS VSS nmos [size $bias servo_1 shunt]]
-    }
     lappend lines [device XSTAGE y x VSS VSS nmos [size $bias servo_1 stage]]
     lappend lines [device XDIVIDE y y VDD VDD pmos [size $bias servo_1 divide]]
     lappend lines [device XDRIVE OUT y VDD VDD pmos [size $bias servo_1 drive]]
