@@ -312,7 +312,7 @@ The bias step's predictions beside the buffer benches, run by ``tclsh tests/bias
 
 The unity-gain frequency lay 2.6 to 3.9 % under the loop bench at every corner, and the phase margin within 2.1 degrees. The DC gain is not a figure that the model holds: it lies 0.2 to 29 dB over the bench, most at fast_hot, because the op values carry no conductance of the junction and gate leakage that the nA outputs meet at 125 C. The rule of 60 dB is therefore held on the loop bench (tests/buffer.test 1.7), where servo 1 misses it at slow_cold and fast_hot.
 
-Each servo's offset sigma at typical is predicted at 0.593 mV (servo 2) and 10.64 mV (servo 1). Thirty samples of the buffer op bench with the kit's mismatch and seeds 1 to 30, each written as ``.option seed=N`` and ``set rndseed=N``, gave 0.553 mV and 7.77 mV. Servo 1's prediction is 37 % high (listed miss bias-6.2). A probe of one 0.15/8 um nMOS with m=3 over 40 samples gave 2.39 % of current spread where the kit's coefficients give 2.89 %, so the width term runs high for the narrowest devices, and most of servo 1's devices are 0.15 um wide. The buffer currents spread 7.28 % (buffer 2) and 28.35 % (buffer 1) of their copies, one sigma, against 3 % (listed miss bias-6.1). Servo 1's offset, at about 3 % of buffer 1's current per mV, sets buffer 1's spread. Servo 2's 0.55 mV accounts for about 1.4 % of buffer 2's. The IBUF copies that set buffer 2 (the target's sink, 3.5 um2, and the target, source and replica, one 10 um2 unit each) spread 2 to 3.6 % each by the kit's coefficients; that share was reckoned, not simulated apart. The bias noise at the open W at typical is 23.80 uV predicted against 25.92 uV (W2) and 75.59 against 76.65 uV (W1) from the noise bench. Power-up settles within 42 to 306 us at slow_cold and fast_hot.
+Each servo's offset sigma at typical is predicted at 0.593 mV (servo 2) and 10.64 mV (servo 1). Thirty samples of the buffer op bench with the kit's mismatch and seeds 1 to 30, each written as ``.option seed=N`` and ``set rndseed=N``, gave 0.553 mV and 7.77 mV. Servo 1's prediction is 37 % high (listed miss bias-6.2). A probe of one 0.15/8 um nMOS with m=3 over 40 samples gave 2.39 % of current spread where the kit's coefficients give 2.89 %, so the width term runs high for the narrowest devices, and most of servo 1's devices are 0.15 um wide. The buffer currents spread 7.28 % (buffer 2) and 28.35 % (buffer 1) of their copies, one sigma, against 3 % (listed miss bias-6.1). Servo 1's offset, at about 3 % of buffer 1's current per mV, sets buffer 1's spread. Servo 2's 0.55 mV accounts for about 1.4 % of buffer 2's. The IBUF copies that set buffer 2 (the target's sink, 3.5 um2, and the target, source and replica, one 10 um2 unit each) spread 2 to 3.6 % each by the kit's coefficients; that share was reckoned, not simulated apart. Three runs of the same 30 samples with the bank's nMOS devices at 1.75/2, 3.5/4 and 7/8 um (the same W/L) gave buffer 2 a spread of 7.30, 5.31 and 4.46 % and the target's current 4.91, 2.50 and 1.26 %, while servo 1's tail, a 0.525/2 um copy of the bank's diode, lost current with the diode's length, its unity-gain frequency falling to 4.3 kHz at slow_cold and its offset rising to 11.1 and 17.7 mV; the larger bank was not kept. The bias noise at the open W at typical is 23.80 uV predicted against 25.92 uV (W2) and 75.59 against 76.65 uV (W1) from the noise bench. Power-up settles within 42 to 306 us at slow_cold and fast_hot.
 
 Second opinions
 ~~~~~~~~~~~~~~~
