@@ -60,7 +60,8 @@ netlist-copy: netlist
 behavioural:
 	$(COOGM) behavioural
 
-# every buffer bench at every corner of the limits
+# every buffer bench at every corner of the limits, power-up at slow_cold and
+# fast_hot only
 buffer:
 	$(COOGM) buffer
 

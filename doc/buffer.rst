@@ -619,4 +619,4 @@ tests/bias.test holds the sizer's predictions of the bias against these benches 
 Running the benches
 -------------------
 
-``bin/coogm buffer [-benches NAMES] [-corners NAMES] [-out FOLDER] [-jobs N]``, where NAMES is a list as for ``coogm characterise``, writes one folder per bench and corner under build/buffer, copies the kit's .spiceinit, the benches and netlist/vdiba_biquad.spice there, adds every device's margin line to op.cir's run and runs ngspice with one thread, as many at a time as there are cores. It prints every figure, every rule at every corner and the worst corner of each rule, and exits 1 when a rule misses. ``make buffer`` runs the benches at the seven corners of the limits, power-up at slow_cold and fast_hot only, which took 24 s on eight cores. With seeds, ``coogm::buffer::run`` runs a bench once per seed with the kit's mismatch section, the seed written as ``.option seed=N`` and as ``set rndseed=N``.
+``bin/coogm buffer [-benches NAMES] [-corners NAMES] [-out FOLDER] [-jobs N]``, where NAMES is a list as for ``coogm characterise``, writes one folder per bench and corner under build/buffer, copies the kit's .spiceinit, the benches and netlist/vdiba_biquad.spice there, adds every device's margin line to op.cir's run and runs ngspice with one thread, as many at a time as there are cores. It prints every figure, every rule at every corner and the worst corner of each rule, and exits 1 when a rule misses. ``make buffer`` runs the benches at the seven corners of the limits, power-up at slow_cold and fast_hot only; ``bin/coogm buffer`` with every bench took 24 s on eight cores on the netlist of the current commit. With seeds, ``coogm::buffer::run`` runs a bench once per seed with the kit's mismatch section, the seed written as ``.option seed=N`` and as ``set rndseed=N``.

@@ -10,7 +10,7 @@ coogm sizes gm-C filters on IHP SG13G2 at 1.2 V. It is written in Tcl and drives
 | `make test` | the unit tests in tests/, then `make signoff` |
 | `make tables` | the gm/ID, ft and noise tables of both lv devices at every corner of the limits, in build/tables |
 | `make behavioural` | the ideal VDIBA biquad in ngspice against the pole equations, all five functions |
-| `make buffer` | the inverting buffers and their servo-held bias, every bench at every corner of the limits |
+| `make buffer` | the inverting buffers and their servo-held bias, every bench at every corner of the limits, power-up at slow_cold and fast_hot |
 | `make sizing netlist` | the biquad and its VDIBA sized from the tables at every corner, and the netlists and signoff decks in build/netlist |
 | `make netlist-copy` | the committed netlists in netlist/ and generated decks in benches/ renewed from build/netlist |
 
