@@ -1146,7 +1146,7 @@ proc coogm::sizer::size_biquad {spec corners work} {
     set raised 0
     for {set attempt 0} {$attempt < 6} {incr attempt} {
         lassign [biquad_at $spec $corners $c2 $work] sizing rows
-        lassign [noisiest [dict get $sizing predictions]] worst_corner worst
+        set worst_corner [lindex [noisiest [dict get $sizing predictions]] 0]
         dict set tried $c2 [list $sizing $rows]
         set others [lsearch -all -inline -not -index 0 $rows lp_noise]
         if {[llength $rows] == 0} {
