@@ -4,6 +4,7 @@ package require coogm::kit
 package require coogm::limits
 package require coogm::tables
 package require coogm::sizer
+package require coogm::noise
 
 namespace eval coogm::buffer {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -37,54 +38,18 @@ namespace eval coogm::buffer {
 proc coogm::buffer::devices {netlist_text bench_text} {
     set kit [coogm::kit::load ihp-sg13g2]
     set primitives [list [dict get $kit devices nmos] [dict get $kit devices pmos]]
-    set bodies {}
-    set current ""
-    foreach line [split $netlist_text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set current [string tolower $name]
-            dict set bodies $current {}
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set current ""
-        } elseif {$current ne "" && [regexp -nocase {^x} $line]} {
-            dict lappend bodies $current $line
-        }
-    }
-    set top {}
-    foreach line [split $bench_text \n] {
-        if {[regexp -nocase {^x} $line]} {
-            lappend top $line
-        }
-    }
+    set top [lsearch -all -inline -regexp [split $bench_text \n] {^[xX]}]
+    set text "$netlist_text\n.subckt bench_top\n[join $top \n]\n.ends\n"
     set found {}
-    walk $top "@n" $bodies $primitives found 0
+    dict for {name device} [coogm::noise::flatten [coogm::noise::subcircuits $text] bench_top] {
+        if {[dict get $device model] in $primitives && ![regexp {_lower_[0-9]+$} $name]} {
+            lappend found "@n.$name.n[dict get $device model]"
+        }
+    }
     if {[llength $found] == 0} {
         error "the bench instantiates no device of the netlist"
     }
     return $found
-}
-
-proc coogm::buffer::walk {lines prefix bodies primitives variable depth} {
-    upvar 1 $variable found
-    if {$depth > 10} {
-        error "the netlist nests subcircuits more than 10 deep"
-    }
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set instance [string tolower [lindex $words 0]]
-        set model ""
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] < 0} {
-                set model [string tolower $word]
-            }
-        }
-        if {$model in $primitives} {
-            if {![regexp {_lower_[0-9]+$} $instance]} {
-                lappend found "$prefix.$instance.n$model"
-            }
-        } elseif {[dict exists $bodies $model]} {
-            walk [dict get $bodies $model] "$prefix.$instance" $bodies $primitives found [expr {$depth + 1}]
-        }
-    }
 }
 
 # a bench with the files it includes from the bench folder written in place
