@@ -11,7 +11,7 @@ CHARACTERISER := bin/coogm lib/coogm/tables.tcl lib/coogm/limits.tcl lib/coogm/t
 SIZER := bin/coogm lib/coogm/sizer.tcl lib/coogm/model.tcl lib/coogm/noise.tcl lib/coogm/netlist.tcl \
 	lib/coogm/bias.tcl kits/ihp-sg13g2.tcl specs/vdiba_biquad.tcl build/tables/built
 
-.PHONY: all layout tables sizing netlist netlist-copy behavioural buffer signoff test unit clean
+.PHONY: all layout tables sizing netlist netlist-copy behavioural buffer signoff mc test unit clean
 
 all: layout tables sizing netlist signoff
 
@@ -67,6 +67,11 @@ buffer:
 
 signoff: layout sizing netlist
 	signoff run signoff/vdiba_biquad.toml
+
+# 300 mismatch samples of ac_lp at every corner, judged against the limits'
+# rows, report in build/mc/report.txt
+mc: netlist
+	$(COOGM) mc
 
 unit: layout tables sizing netlist
 	tclsh tests/all.tcl
