@@ -277,4 +277,15 @@ test bias-6.4 {a seed that is not a positive whole number is refused} -body {
     refusal {coogm::buffer::run {op} [list $typical] [file join $check refused] "" {0}}
 } -result {a seed must be a positive whole number, got '0'}
 
+test bias-6.5 {each servo's offset sigma over 30 samples is at most 1 mV} -body {
+    set found {}
+    foreach number {2 1} {
+        lassign [spread [lmap seed $seeds {sample $seed servo_${number}_error_mv}]] mean sigma
+        if {$sigma > 1.0} {
+            lappend found [list $number [format %.3f $sigma]]
+        }
+    }
+    set found
+} -result {}
+
 cleanupTests

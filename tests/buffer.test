@@ -177,7 +177,7 @@ test buffer-4.7 {the device list reaches every kit device under the bench's inst
     set devices [coogm::buffer::devices [netlist_text] \
         [coogm::buffer::expand [coogm::tables::read_text [file join $root benches buffer op.cir]]]]
     list [llength $devices] [lindex $devices 0] [expr {"@n.xb2.xm6.nsg13_lv_pmos" in $devices}]
-} -result {43 @n.xbias.xbank.xreference_top.nsg13_lv_nmos 1}
+} -result {47 @n.xbias.xbank.xreference_top.nsg13_lv_nmos 1}
 
 # the planted fault: buffer 2's servo with its inputs swapped
 

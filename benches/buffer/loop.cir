@@ -5,7 +5,7 @@ IBUF vdd ibuf_sense {ibuf}
 VIBUF ibuf_sense ibuf 0
 XBANK vdd 0 ibuf nb t1 pcas buffer_bank
 XBRANCH_2 vdd 0 vref sense2 s2 vg2 nb ibuf t1 pcas buffer_branch_2
-XBRANCH_1 vdd 0 t1 sense1 s1 vg1 nb t1 pcas buffer_branch_1
+XBRANCH_1 vdd 0 t1 sense1 s1 vg1 nb ibuf t1 buffer_branch_1
 .include hold.cir
 .nodeset v(s2)={supply/2} v(s1)={supply*0.74} v(t1)={supply*0.74}
 LBREAK_2 s2 sense2 1T

@@ -90,6 +90,27 @@ proc coogm::bias::unit {bias} {
     return [dict create w [dict get $unit w] l [dict get $unit l] ng [dict get $unit fingers]]
 }
 
+# the folded pMOS stage of a servo from the servo's sizes: pair on PLUS and
+# MINUS under a tail on TP, nMOS folds and cascodes on NB and NC, a pMOS
+# mirror load with shunt diodes, and the drive against a sink on OUT
+proc coogm::bias::folded_stage {bias servo plus minus} {
+    set lines {}
+    lappend lines [device XTAIL tail TP VDD VDD pmos [size $bias $servo tail]]
+    lappend lines [device XPLUS fold_x $plus tail tail pmos [size $bias $servo pair]]
+    lappend lines [device XMINUS fold_d $minus tail tail pmos [size $bias $servo pair]]
+    lappend lines [device XFOLD_D fold_d NB VSS VSS nmos [size $bias $servo fold]]
+    lappend lines [device XFOLD_X fold_x NB VSS VSS nmos [size $bias $servo fold]]
+    lappend lines [device XCASCODE_D d NC fold_d VSS nmos [size $bias $servo cascode]]
+    lappend lines [device XCASCODE_X x NC fold_x VSS nmos [size $bias $servo cascode]]
+    lappend lines [device XLOAD_D d d VDD VDD pmos [size $bias $servo load]]
+    lappend lines [device XLOAD_X x d VDD VDD pmos [size $bias $servo load]]
+    lappend lines [device XSHUNT_D d d VDD VDD pmos [size $bias $servo shunt]]
+    lappend lines [device XSHUNT_X x x VDD VDD pmos [size $bias $servo shunt]]
+    lappend lines [device XDRIVE OUT x VDD VDD pmos [size $bias $servo drive]]
+    lappend lines {*}[stack XSINK OUT NB VSS VSS nmos [size $bias $servo sink]]
+    return $lines
+}
+
 # the subcircuits of the buffer bias for a bias design: the bank, both
 # servos, both branches and buffer_bias
 proc coogm::bias::netlist {bias side} {
@@ -100,39 +121,19 @@ proc coogm::bias::netlist {bias side} {
     lappend lines "* servo of buffer 2: pMOS pair folded into nMOS cascodes, pMOS mirror load"
     lappend lines "* with a shunt diode on each side, a pMOS drive and an nMOS sink at VG"
     lappend lines ".subckt servo_p VDD VSS PLUS MINUS OUT NB NC TP"
-    lappend lines [device XTAIL tail TP VDD VDD pmos [size $bias servo_2 tail]]
-    lappend lines [device XPLUS fold_x PLUS tail tail pmos [size $bias servo_2 pair]]
-    lappend lines [device XMINUS fold_d MINUS tail tail pmos [size $bias servo_2 pair]]
-    lappend lines [device XFOLD_D fold_d NB VSS VSS nmos [size $bias servo_2 fold]]
-    lappend lines [device XFOLD_X fold_x NB VSS VSS nmos [size $bias servo_2 fold]]
-    lappend lines [device XCASCODE_D d NC fold_d VSS nmos [size $bias servo_2 cascode]]
-    lappend lines [device XCASCODE_X x NC fold_x VSS nmos [size $bias servo_2 cascode]]
-    lappend lines [device XLOAD_D d d VDD VDD pmos [size $bias servo_2 load]]
-    lappend lines [device XLOAD_X x d VDD VDD pmos [size $bias servo_2 load]]
-    lappend lines [device XSHUNT_D d d VDD VDD pmos [size $bias servo_2 shunt]]
-    lappend lines [device XSHUNT_X x x VDD VDD pmos [size $bias servo_2 shunt]]
-    lappend lines [device XDRIVE OUT x VDD VDD pmos [size $bias servo_2 drive]]
-    lappend lines {*}[stack XSINK OUT NB VSS VSS nmos [size $bias servo_2 sink]]
+    lappend lines {*}[folded_stage $bias servo_2 PLUS MINUS]
     lappend lines ".ends"
     lappend lines ""
 
-    lappend lines "* servo of buffer 1: nMOS pair folded into pMOS cascodes, nMOS mirror load,"
-    lappend lines "* and a push-pull output: the stage's current divided in a pMOS mirror"
-    lappend lines "* drives VG, a sink on the load diode's gate pulls it"
-    lappend lines ".subckt servo_n VDD VSS PLUS MINUS OUT NB PCAS TP"
-    lappend lines [device XTAIL tail NB VSS VSS nmos [size $bias servo_1 tail]]
-    lappend lines [device XPLUS fold_d PLUS tail VSS nmos [size $bias servo_1 pair]]
-    lappend lines [device XMINUS fold_x MINUS tail VSS nmos [size $bias servo_1 pair]]
-    lappend lines [device XFOLD_D fold_d TP VDD VDD pmos [size $bias servo_1 fold]]
-    lappend lines [device XFOLD_X fold_x TP VDD VDD pmos [size $bias servo_1 fold]]
-    lappend lines [device XCASCODE_D d PCAS fold_d fold_d pmos [size $bias servo_1 cascode]]
-    lappend lines [device XCASCODE_X x PCAS fold_x fold_x pmos [size $bias servo_1 cascode]]
-    lappend lines [device XLOAD_D d d VSS VSS nmos [size $bias servo_1 load]]
-    lappend lines [device XLOAD_X x d VSS VSS nmos [size $bias servo_1 load]]
-    lappend lines [device XSTAGE y x VSS VSS nmos [size $bias servo_1 stage]]
-    lappend lines [device XDIVIDE y y VDD VDD pmos [size $bias servo_1 divide]]
-    lappend lines [device XDRIVE OUT y VDD VDD pmos [size $bias servo_1 drive]]
-    lappend lines {*}[stack XSINK OUT d VSS VSS nmos [size $bias servo_1 sink]]
+    lappend lines "* servo of buffer 1: both inputs shifted down by matched nMOS followers on"
+    lappend lines "* NB sinks into the folded pMOS stage of servo_p, since T1 and S1 sit at"
+    lappend lines "* z2's level, where a pMOS pair's tail has no headroom"
+    lappend lines ".subckt servo_shifted VDD VSS PLUS MINUS OUT NB NC TP"
+    lappend lines [device XFOLLOW_PLUS VDD PLUS plus_low VSS nmos [size $bias servo_1 follower]]
+    lappend lines [device XFOLLOW_MINUS VDD MINUS minus_low VSS nmos [size $bias servo_1 follower]]
+    lappend lines [device XSHIFT_PLUS plus_low NB VSS VSS nmos [size $bias servo_1 shift]]
+    lappend lines [device XSHIFT_MINUS minus_low NB VSS VSS nmos [size $bias servo_1 shift]]
+    lappend lines {*}[folded_stage $bias servo_1 plus_low minus_low]
     lappend lines ".ends"
     lappend lines ""
 
@@ -162,10 +163,10 @@ proc coogm::bias::netlist {bias side} {
     lappend lines ".ends"
     lappend lines ""
     lappend lines "* bias branch of buffer 1: source copied from the target at its own VDS, replica, servo, C_G"
-    lappend lines ".subckt buffer_branch_1 VDD VSS TARGET SENSE S VG NB T1 PCAS"
+    lappend lines ".subckt buffer_branch_1 VDD VSS TARGET SENSE S VG NB NC T1"
     lappend lines [device XSOURCE S T1 VDD VDD pmos $unit]
     lappend lines [device XREPLICA VSS VG S S pmos $unit]
-    lappend lines "XSERVO VDD VSS TARGET SENSE VG NB PCAS T1 servo_n"
+    lappend lines "XSERVO VDD VSS TARGET SENSE VG NB NC T1 servo_shifted"
     lappend lines "XGATE VG VSS $gate m=[dict get $bias gate_units buffer_1]"
     lappend lines ".ends"
     lappend lines ""
@@ -173,7 +174,7 @@ proc coogm::bias::netlist {bias side} {
     lappend lines ".subckt buffer_bias VDD VSS IBUF VREF VG1 VG2"
     lappend lines "XBANK VDD VSS IBUF NB T1 PCAS buffer_bank"
     lappend lines "XBRANCH_2 VDD VSS VREF S2 S2 VG2 NB IBUF T1 PCAS buffer_branch_2"
-    lappend lines "XBRANCH_1 VDD VSS T1 S1 S1 VG1 NB T1 PCAS buffer_branch_1"
+    lappend lines "XBRANCH_1 VDD VSS T1 S1 S1 VG1 NB IBUF T1 buffer_branch_1"
     lappend lines ".ends"
     return [join $lines \n]\n
 }
@@ -256,7 +257,7 @@ proc coogm::bias::loop_circuit {bias side number operating corner gate_load} {
     if {$number == 2} {
         append text "XBRANCH_2 VDD VSS VREF SENSE S VG NB IBUF T1 PCAS buffer_branch_2\n.ends\n"
     } else {
-        append text "XBRANCH_1 VDD VSS T1 SENSE S VG NB T1 PCAS buffer_branch_1\n.ends\n"
+        append text "XBRANCH_1 VDD VSS T1 SENSE S VG NB IBUF T1 buffer_branch_1\n.ends\n"
     }
     set devices [coogm::noise::flatten [coogm::noise::subcircuits $text] servo_loop]
     set held {vdd {0.0 0.0} vss {0.0 0.0} vref {0.0 0.0} sense {1.0 0.0}}

@@ -20,13 +20,13 @@ dict set spec buffers {buffer_2 560e-6 buffer_1 280e-6}
 dict set spec f0 2e6
 
 # the buffer bias of the default target
-dict set spec bias {ibuf 1e-6 unit {w 20 l 0.5 fingers 4} gate_units {buffer_2 46 buffer_1 24} current 9e-6
+dict set spec bias {ibuf 1e-6 unit {w 20 l 0.5 fingers 4} gate_units {buffer_2 46 buffer_1 24} current 9.6e-6
     reference {w 1.75 l 2}
     servo_2 {tail {w 10 l 0.5 ng 2} pair {w 56 l 2.8 ng 8} fold {w 8 l 40} cascode {w 0.7 l 2}
         load {w 19 l 6 ng 4} shunt {w 0.15 l 5} drive {w 0.3 l 24} sink {w 0.15 l 120 stack 4}}
-    servo_1 {tail {w 0.525 l 2} pair {w 1 l 4} fold {w 15 l 0.5 ng 2} cascode {w 12 l 0.5 ng 2}
-        load {w 0.15 l 8 m 3} stage {w 0.15 l 8 m 3} divide {w 0.15 l 0.75 m 66} drive {w 0.15 l 3}
-        sink {w 0.15 l 110 stack 6}}
+    servo_1 {follower {w 40 l 8 ng 4} shift {w 8 l 40} tail {w 10 l 0.5 ng 2} pair {w 56 l 2.8 ng 8}
+        fold {w 8 l 40} cascode {w 0.7 l 2} load {w 19 l 6 ng 4} shunt {w 0.15 l 5} drive {w 0.3 l 40}
+        sink {w 0.15 l 100 stack 4}}
     gate_budget {buffer_2 46 buffer_1 24}}
 
 # OTA choices: tail to reference ratio, tail length and gm/ID, the pair lengths
