@@ -77,6 +77,25 @@ test noise-1.8 {the flattener refuses a wrong node count and an unknown subcircu
         [refusal {coogm::noise::number 5q}]
 } -result {{wrong_count: xleaf gives 1 nodes to leaf, which has 2} {stranger: xwho uses nothing, which is neither a kit device nor a subcircuit of the netlist} {'5q' is not a SPICE number}}
 
+test noise-1.11 {a transcapacitance drives its node as j omega C over the node's conductance, and a row without cdg adds none} -body {
+    set circuit [coogm::model::circuit {out} {gnd {0.0 0.0} in {1.0 0.0}}]
+    set circuit [coogm::model::conductance $circuit out gnd 1e-6]
+    set row {gm 0.0 gmb 0.0 gds 0.0 cgg 20e-15 cgd 1e-15 cgs 10e-15 cdd 1e-15 cdg 17e-15}
+    set with [coogm::model::mos $circuit out in gnd gnd $row]
+    set without [coogm::model::mos $circuit out in gnd gnd [dict remove $row cdg]]
+    set f 1e6
+    set omega [expr {2 * $pi * $f}]
+
+    # hand: the drain node sees 1 uS and cgd to the held gate; the gate
+    # drives j omega cdg into it, where a reciprocal cgd alone drives j omega cgd
+    set node [list 1e-6 [expr {$omega * 1e-15}]]
+    set hand_with [coogm::model::magnitude [coogm::model::div [list 0.0 [expr {$omega * 17e-15}]] $node]]
+    set hand_without [coogm::model::magnitude [coogm::model::div [list 0.0 [expr {$omega * 1e-15}]] $node]]
+    set model_with [coogm::model::magnitude [dict get [coogm::model::solve $with $f] out]]
+    set model_without [coogm::model::magnitude [dict get [coogm::model::solve $without $f] out]]
+    list [expr {abs($model_with / $hand_with - 1) < 1e-6}] [expr {abs($model_without / $hand_without - 1) < 1e-6}]
+} -result {1 1}
+
 # the biquad's circuit from the sizing at typical, and the bias devices' op
 set typical [coogm::limits::find $limits typical]
 set figures [dict get [coogm::sizer::at_bias $sizing $typical [dict get $sizing currents ib]] figures]
@@ -97,7 +116,7 @@ test noise-1.10 {the model carries every device of the biquad as a source, each 
         dict incr counts [lindex $source 1]
     }
     lsort -stride 2 $counts
-} -result {bias 47 buffer_1 2 buffer_2 2 ota_1 4 ota_2 4 tails 4}
+} -result {bias 49 buffer_1 2 buffer_2 2 ota_1 4 ota_2 4 tails 4}
 
 # the bench's split
 
@@ -190,6 +209,37 @@ test noise-3.3 {the model's groups against the bench's split within 2 dB each at
             if {abs($error) > 2} {
                 lappend found [list $name $group [format %.2f $error]]
             }
+        }
+    }
+    set found
+} -result {}
+
+test noise-3.6 {the model's transimpedance from bias nodes to OUT at 1 MHz within 5 % of an AC run that injects current there, at typical} -body {
+    set nodes {xbias.xbranch_1.xservo.x xbias.xbranch_2.xservo.x xbias.t1 xbias.s1 xbias.nb vg1 vg2}
+    set sources [join [lmap node $nodes {format "I%d 0 xdut.%s dc 0 ac 0" [lsearch $nodes $node] $node}] \n]
+    set runs {}
+    foreach node $nodes {
+        set index [lsearch $nodes $node]
+        foreach other $nodes {
+            lappend runs "alter I[lsearch $nodes $other] ac=[expr {$other eq $node}]"
+        }
+        lappend runs "ac lin 1 1meg 1meg" "let transfer = abs(v(out))" "print transfer"
+    }
+    set deck [biquad_deck noise_lp.sp $typical [list "VIN3 *" "VIN3 vin3 vref dc 0 ac 0\n$sources" \
+        "noise v(out) *" [join $runs \n] "setplot *" "" "let vn_uvrms *" "" "print vn_uvrms" "" "set filetype*" "" "write density.raw*" ""]]
+    set output [ngspice [scratch noise_injection] $deck]
+    set measured [lmap {-> value} [regexp -all -inline -line {^transfer\s*=\s*(\S+)$} $output] {set value}]
+    if {[llength $measured] != [llength $nodes]} {
+        error "the injection run printed [llength $measured] transfers for [llength $nodes] nodes"
+    }
+    lassign [coogm::noise::build $sizing $figures [dict get $operating typical] $typical $text] circuit
+    set z [coogm::model::impedances $circuit 1e6 out]
+    set found {}
+    foreach node $nodes value $measured {
+        set model [coogm::model::magnitude [dict get $z $node]]
+        puts [format "typical    %-28s model %8.1f ohm, AC run %8.1f ohm (%+.2f %%)" $node $model $value [expr {100 * ($model / $value - 1)}]]
+        if {abs($model / $value - 1) > 0.05} {
+            lappend found [list $node [format %.1f $model] [format %.1f $value]]
         }
     }
     set found

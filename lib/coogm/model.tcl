@@ -56,6 +56,15 @@ proc coogm::model::mos {circuit drain gate source bulk row {count 1} {junction 1
     dict lappend circuit elements [list capacitor $gate $drain $cgd]
     dict lappend circuit elements [list capacitor $gate $bulk [expr {$cgg - $cgs - $cgd}]]
     dict lappend circuit elements [list capacitor $drain $bulk [expr {$cdd - $cgd}]]
+
+    # a saturated device's drain charge follows its gate through cdg, far
+    # over the gate charge's cgd on the drain: 17 fF against 0.13 fF for a
+    # 0.3/40 um pMOS in weak inversion, which passes its gate's noise to the
+    # drain above a few hundred kHz; rows without cdg keep the reciprocal cgd
+    if {[dict exists $row cdg]} {
+        set cdg [expr {$count * [dict get $row cdg]}]
+        dict lappend circuit elements [list transcapacitor $drain $source $gate $source [expr {$cgd - $cdg}]]
+    }
     return $circuit
 }
 
@@ -105,8 +114,9 @@ proc coogm::model::assemble {circuit f} {
             }
         }
     }}
-    # a transconductance: current g (v(p) - v(n)) from node from into node to
-    set transfer {{from to p n g} {
+    # a transadmittance: current y (v(p) - v(n)) from node from into node to,
+    # y complex
+    set transfer {{from to p n y} {
         upvar 1 matrix matrix right right index index held held
         foreach {node sign} [list $from 1 $to -1] {
             if {![dict exists $index $node]} {
@@ -114,12 +124,12 @@ proc coogm::model::assemble {circuit f} {
             }
             set r [dict get $index $node]
             foreach {control weight} [list $p 1 $n -1] {
-                set y [list [expr {$sign * $weight * $g}] 0.0]
+                set term [coogm::model::mul [list [expr {$sign * $weight}] 0.0] $y]
                 if {[dict exists $index $control]} {
                     set c [dict get $index $control]
-                    lset matrix $r $c [coogm::model::add [lindex $matrix $r $c] $y]
+                    lset matrix $r $c [coogm::model::add [lindex $matrix $r $c] $term]
                 } elseif {[dict exists $held $control]} {
-                    lset right $r [coogm::model::sub [lindex $right $r] [coogm::model::mul $y [dict get $held $control]]]
+                    lset right $r [coogm::model::sub [lindex $right $r] [coogm::model::mul $term [dict get $held $control]]]
                 }
             }
         }
@@ -138,8 +148,12 @@ proc coogm::model::assemble {circuit f} {
             mos {
                 lassign $element - drain gate source bulk gm gmb gds
                 apply $stamp $drain $source [list $gds 0.0]
-                apply $transfer $drain $source $gate $source $gm
-                apply $transfer $drain $source $bulk $source $gmb
+                apply $transfer $drain $source $gate $source [list $gm 0.0]
+                apply $transfer $drain $source $bulk $source [list $gmb 0.0]
+            }
+            transcapacitor {
+                lassign $element - from to p n value
+                apply $transfer $from $to $p $n [list 0.0 [expr {$omega * $value}]]
             }
         }
     }

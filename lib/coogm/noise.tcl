@@ -7,7 +7,7 @@ package require coogm::kit
 namespace eval coogm::noise {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable boltzmann 1.380649e-23
-    variable quantities {ids gm gds gmb cgg cgd cgs cgsol cgdol cdd cjd sid sfl vds vdss}
+    variable quantities {ids gm gds gmb cgg cgd cgs cgsol cgdol cdg cdd cjd sid sfl vds vdss}
     variable points_per_decade 20
 
     # the groups of the split, by the instance path that a device name starts with
@@ -282,7 +282,8 @@ proc coogm::noise::parse_operating {output devices} {
         dict with values {
             dict set rows $name [dict create ids [expr {abs($ids)}] gm $gm gds $gds gmb $gmb \
                 cgg [expr {$cgg + $cgsol + $cgdol}] cgd [expr {$cgd + $cgdol}] cgs [expr {$cgs + $cgsol}] \
-                cdd [expr {$cdd + $cjd + $cgdol}] sid $sid sfl $sfl margin [expr {abs($vds) - abs($vdss)}]]
+                cdg [expr {$cdg + $cgdol}] cdd [expr {$cdd + $cjd + $cgdol}] sid $sid sfl $sfl \
+                margin [expr {abs($vds) - abs($vdss)}]]
         }
     }
     set buffers {}
