@@ -111,9 +111,9 @@ test carlo-4.7 {a run deck whose seed is not its sample's number fails} -body {
 
 # two samples at typical through signoff sim
 
-test carlo-5.1 {two samples a row with seeds, and a sample's q as its run log prints it} -body {
+test carlo-5.1 {two samples a row with seeds, a sample's q as its run log prints it, and the buffer op bench's four figures} -body {
     set out [scratch carlo_live]
-    coogm::carlo::report -samples 2 -corners typical -out $out
+    coogm::carlo::report -samples 2 -corners typical -buffer_corners typical -out $out
     set text [coogm::tables::read_text [file join $out report.txt]]
     set counts [lmap row {lp_f0_nominal lp_q lp_gain_dc} {
         set count none
@@ -127,7 +127,28 @@ test carlo-5.1 {two samples a row with seeds, and a sample's q as its run log pr
     lassign [dict get $result greatest] seed q
     set log [coogm::tables::read_text [file join $run spec ac_lp typical_sample_$seed run.log]]
     regexp -line {^q = (\S+)$} $log -> logged
-    list $counts [expr {abs($q - $logged) <= 1e-9 * abs($logged)}]
-} -result {{2 2 2} 1}
+    set figures [regexp -all -inline -line {^typical\s+(?:servo_[12]_error_mv|buffer_[12]_ua)\s} $text]
+    list $counts [expr {abs($q - $logged) <= 1e-9 * abs($logged)}] [llength $figures]
+} -result {{2 2 2} 1 4}
+
+# the spread of the buffer op bench's figures
+
+test carlo-6.1 {mean and sigma of two samples by hand, and least and greatest with their seeds whichever comes first} -body {
+    set one [coogm::carlo::spread {{1 9.0} {2 11.0}}]
+    set two [coogm::carlo::spread {{1 11.0} {2 9.0}}]
+    list [dict get $one mean] [format %.6f [dict get $one sigma]] [dict get $one least] [dict get $one greatest] \
+        [dict get $two least] [dict get $two greatest]
+} -result {10.0 1.414214 {1 9.0} {2 11.0} {2 9.0} {1 11.0}}
+
+test carlo-6.2 {a spread of one sample and a value that is not a number fail} -body {
+    list [refusal {coogm::carlo::spread {{1 9.0}}}] [refusal {coogm::carlo::spread {{1 9.0} {2 1O.5}}}]
+} -result {{a spread needs two samples or more, got 1} {sample of seed 2 has '1O.5', not a number}}
+
+test carlo-6.3 {a current's sigma is given as a share of its copy, an error's is not} -body {
+    set spreads [dict create typical [dict create \
+        servo_1_error_mv [dict merge [coogm::carlo::spread {{1 -0.5} {2 0.5}}] {copy ""}] \
+        buffer_1_ua [dict merge [coogm::carlo::spread {{1 9.7} {2 10.3}}] {copy 10}]]]
+    lrange [split [coogm::carlo::format_buffer 2 $spreads] \n] 3 end
+} -result {{typical    servo_1_error_mv           0     0.7071            -0.5 (seed 1)            0.5 (seed 2)} {typical    buffer_1_ua               10     0.4243    4.24 %  9.7 (seed 1)             10.3 (seed 2)}}
 
 cleanupTests

@@ -1,5 +1,6 @@
 package provide coogm::carlo 0.1
 package require coogm::biquad
+package require coogm::buffer
 package require coogm::limits
 package require coogm::tables
 package require coogm::toml
@@ -9,6 +10,10 @@ namespace eval coogm::carlo {
     variable config signoff/vdiba_biquad.toml
     variable folder [file join $root build mc]
     variable header {row where value unit netlist}
+
+    # the buffer op bench's figures that mc spreads, each with its copy of
+    # IBUF where it is a current
+    variable buffer_figures {servo_2_error_mv "" servo_1_error_mv "" buffer_2_ua 20 buffer_1_ua 10}
 }
 
 # the bench's rows of the limits; a row without corners holds at every corner
@@ -342,12 +347,90 @@ proc coogm::carlo::format_report {bench samples results failures} {
     return [join $lines \n]
 }
 
+# mean, sigma, least and greatest of seed and value pairs, the ends with
+# their seeds
+proc coogm::carlo::spread {pairs} {
+    if {[llength $pairs] < 2} {
+        error "a spread needs two samples or more, got [llength $pairs]"
+    }
+    set sum 0.0
+    set least [lindex $pairs 0]
+    set greatest [lindex $pairs 0]
+    foreach pair $pairs {
+        lassign $pair seed value
+        if {![string is double -strict $value]} {
+            error "sample of seed $seed has '$value', not a number"
+        }
+        set sum [expr {$sum + $value}]
+        if {$value < [lindex $least 1]} {
+            set least $pair
+        }
+        if {$value > [lindex $greatest 1]} {
+            set greatest $pair
+        }
+    }
+    set mean [expr {$sum / [llength $pairs]}]
+    set squares 0.0
+    foreach pair $pairs {
+        set squares [expr {$squares + ([lindex $pair 1] - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($squares / ([llength $pairs] - 1))}] least $least greatest $greatest]
+}
+
+# the buffer op bench at each corner, one run a seed: each figure's spread
+proc coogm::carlo::buffer_spread {corners samples out jobs} {
+    variable buffer_figures
+    set seeds {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend seeds $seed
+    }
+    set outputs [coogm::buffer::run {op} $corners $out $jobs $seeds]
+    set result {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set records [lmap seed $seeds {
+            list $seed [dict get [coogm::buffer::parse [dict get $outputs op $name $seed]] measures]
+        }]
+        dict for {figure copy} $buffer_figures {
+            set pairs [lmap record $records {
+                lassign $record seed measures
+                if {![dict exists $measures $figure]} {
+                    error "the op run of seed $seed at $name printed no $figure"
+                }
+                list $seed [dict get $measures $figure]
+            }]
+            dict set result $name $figure [dict merge [spread $pairs] [dict create copy $copy]]
+        }
+    }
+    return $result
+}
+
+# one line per corner and figure of the buffer op bench
+proc coogm::carlo::format_buffer {samples spreads} {
+    set lines [list "buffer op bench over $samples mismatch samples" ""]
+    lappend lines [format "%-10s %-17s %10s %10s %9s  %-24s %s" corner figure mean sigma "of copy" least greatest]
+    dict for {corner figures} $spreads {
+        dict for {figure spread} $figures {
+            set copy [dict get $spread copy]
+            set share [expr {$copy eq "" ? "" : [format "%.2f %%" [expr {100 * [dict get $spread sigma] / $copy}]]}]
+            set ends [lmap end {least greatest} {
+                lassign [dict get $spread $end] seed value
+                format "%.4g (seed %s)" $value $seed
+            }]
+            lappend lines [format "%-10s %-17s %10.4g %10.4g %9s  %-24s %s" $corner $figure \
+                [dict get $spread mean] [dict get $spread sigma] $share {*}$ends]
+        }
+    }
+    return [join $lines \n]
+}
+
 # true when every corner was read and every sample lies inside its rows
 proc coogm::carlo::report {args} {
     variable folder
 
     # options
-    set options [coogm::tables::options "" [dict create -samples 300 -corners "" -bench ac_lp -out $folder -jobs 2] $args]
+    set options [coogm::tables::options "" [dict create -samples 300 -corners "" -bench ac_lp -out $folder -jobs 2 \
+        -buffer_corners {typical slow_cold fast_cold}] $args]
     set samples [dict get $options -samples]
     if {![regexp {^[1-9][0-9]*$} $samples] || $samples < 2} {
         error "-samples must be a whole number of 2 or more, got '$samples'"
@@ -369,6 +452,7 @@ proc coogm::carlo::report {args} {
     foreach name $names {
         coogm::limits::find $limits $name
     }
+    set buffer_corners [lmap name [dict get $options -buffer_corners] {coogm::limits::find $limits $name}]
 
     # no report left from an earlier run
     set out [file normalize [dict get $options -out]]
@@ -394,10 +478,27 @@ proc coogm::carlo::report {args} {
         }
     }
 
+    # the buffer op bench, where the servos' offsets and the buffer currents show
+    set buffer_text ""
+    set buffer_read 1
+    if {[llength $buffer_corners]} {
+        puts "mc: buffer op bench at [join [dict get $options -buffer_corners] {, }], $samples samples"
+        flush stdout
+        if {[catch {buffer_spread $buffer_corners $samples [file join $out buffer] $jobs} spreads]} {
+            set buffer_text "buffer op bench not read: $spreads"
+            set buffer_read 0
+        } else {
+            set buffer_text [format_buffer $samples $spreads]
+        }
+    }
+
     # report
     set text [format_report $bench $samples $results $failures]
+    if {$buffer_text ne ""} {
+        append text \n\n$buffer_text
+    }
     coogm::tables::write_text [file join $out report.txt] $text\n
     puts $text
     set outside [llength [concat {*}[lmap result $results {expr {[dict get $result judged] ? [dict get $result outside] : [continue]}}]]]
-    return [expr {$outside == 0 && [dict size $failures] == 0}]
+    return [expr {$outside == 0 && [dict size $failures] == 0 && $buffer_read}]
 }

@@ -12,7 +12,7 @@ coogm sizes gm-C filters on IHP SG13G2 at 1.2 V. It is written in Tcl and drives
 | `make behavioural` | the ideal VDIBA biquad in ngspice against the pole equations, all five functions |
 | `make buffer` | the inverting buffers and their servo-held bias, every bench at every corner of the limits, power-up at slow_cold and fast_hot |
 | `make sizing netlist` | the biquad and its VDIBA sized from the tables at every corner, and the netlists and signoff decks in build/netlist |
-| `make mc` | 300 mismatch samples of the ac_lp bench at every corner through `signoff sim`, each judged against the rows of the limits at the corners they list, in build/mc/report.txt |
+| `make mc` | 300 mismatch samples of the ac_lp bench at every corner through `signoff sim`, each judged against the rows of the limits at the corners they list, and 300 of the buffer op bench at typical, slow_cold and fast_cold, in build/mc/report.txt |
 | `make netlist-copy` | the committed netlists in netlist/ and generated decks in benches/ renewed from build/netlist |
 
 `bash .ci/run` is what CI runs. It installs what is missing, runs `make test`, prints signoff/pending and ends with a line `N passed, N failed`.
@@ -54,9 +54,9 @@ The default target is specs/vdiba_biquad.tcl. doc/sizer.rst gives the steps, the
 
 The mismatch of the biquad is run with
 
-    bin/coogm mc [-samples N] [-corners NAMES] [-bench NAME] [-out FOLDER] [-jobs N]
+    bin/coogm mc [-samples N] [-corners NAMES] [-bench NAME] [-buffer_corners NAMES] [-out FOLDER] [-jobs N]
 
-which runs `signoff sim` on the schematic for each corner in turn, 300 samples of ac_lp at every corner of the limits by default, each corner in its own folder under build/mc. Each corner runs its samples on 2 cores unless -jobs gives another number. Each sample is judged against every row of the limits whose figure is on the bench, at the corners that row lists. The report in build/mc/report.txt gives for each corner and row the number of samples, the least and greatest value with their seeds, and every sample outside the row. The command exits 1 when a sample is outside a row or when a corner's results cannot be read. The deck of sample K at corner C is build/mc/C/spec/ac_lp/C_sample_K/run.sp, which sets seed K.
+which runs `signoff sim` on the schematic for each corner in turn, 300 samples of ac_lp at every corner of the limits by default, each corner in its own folder under build/mc. Each corner runs its samples on 2 cores unless -jobs gives another number. Each sample is judged against every row of the limits whose figure is on the bench, at the corners that row lists. The report in build/mc/report.txt gives for each corner and row the number of samples, the least and greatest value with their seeds, and every sample outside the row. The command exits 1 when a sample is outside a row or when a corner's results cannot be read. The deck of sample K at corner C is build/mc/C/spec/ac_lp/C_sample_K/run.sp, which sets seed K. The same number of samples of the buffer op bench (doc/buffer.rst) then runs at typical, slow_cold and fast_cold, or at the corners that -buffer_corners names, and the report gives each servo error's and buffer current's mean and sigma, the current's sigma as a share of its copy, and the least and greatest sample with its seed. An empty -buffer_corners leaves that run out.
 
 Tests that fail today stay in and are listed with their reasons in tests/misses.txt; `make test` prints them and does not count them as failures.
 
