@@ -30,16 +30,18 @@ Subcircuits
      - VDD VSS TARGET SENSE S VG NB NC T1 PCAS
      - source copied from T1 and cascoded from PCAS, replica, servo_p, C_G of cmim units
    * - buffer_branch_1
-     - VDD VSS TARGET SENSE S VG NB T1 PCAS
-     - source copied from T1 at T1's own VDS, replica, servo_n, C_G
+     - VDD VSS TARGET SENSE S VG NB NC T1
+     - source copied from T1 at T1's own VDS, replica, servo_shifted, C_G
    * - servo_p
      - VDD VSS PLUS MINUS OUT NB NC TP
      - pMOS pair folded into nMOS cascodes, a pMOS mirror load with a shunt diode on each side, a pMOS drive and an nMOS sink at VG
-   * - servo_n
-     - VDD VSS PLUS MINUS OUT NB PCAS TP
-     - nMOS pair folded into pMOS cascodes, an nMOS mirror load, and a push-pull output: the stage's current divided in a pMOS mirror drives VG, a sink on the load diode's gate pulls it
+   * - servo_shifted
+     - VDD VSS PLUS MINUS OUT NB NC TP
+     - a matched pair of nMOS followers on NB sinks that shift PLUS and MINUS down, into the folded stage of servo_p
 
 SENSE is the servo's input and S the replica's source. buffer_bias ties them. The loop bench breaks them apart.
+
+Servo 1's inputs, T1 and S1, sit at z2's level, 0.67 V at slow_cold to 1.15 V at fast_hot, where the tail of a pMOS pair has no headroom at slow_cold. servo_shifted moves both inputs down by one nMOS follower each, a matched pair of large devices on equal sinks, and feeds them to the folded pMOS stage of servo_p with its sizes. The followers' offset adds to the stage's at the input, so they are large, and their sinks are long and low in gm, so that the sinks' current mismatch reaches the input as a small voltage. The cascode gate NC of both folded stages is the IBUF node.
 
 Both servo sinks are stacks: equal devices in series on one gate, written XSINK for the top device and XSINK_LOWER_2 and on for the ones under it. The lower devices sit in their linear region by design, so a stack's saturation margin is its top device's, and the benches and the sizer leave the lower ones out of the margin rule.
 
@@ -58,7 +60,7 @@ Design choices
      - 1 uA per finger, gm/ID 28 at typical; VG2 stays at 0.130 V at slow_cold
    * - IBUF and its diodes
      - 1 uA into two stacked 1.75/2 um nMOS diodes
-     - 20 mV of margin for the lower diode at fast_hot
+     - the lower diode at its 20 mV of margin at fast_hot (19.97 mV, listed below)
    * - target, sources
      - one M5 finger each; the target's sink 1.75/2 um with a stacked cascode; the source into S2 cascoded by a 40 um pMOS on PCAS
      - each copy runs near its reference's VDS
@@ -74,9 +76,12 @@ Design choices
    * - servo_p output
      - drive 0.3/24 um on x, sink of four 0.15/120 um in series on NB
      - about 1.3 nA each, which puts the unity gain at 13 to 22 kHz with 23 pF
-   * - servo_n
-     - pair 1/4 um at 0.17 uA a side, folds 15/0.5 um on T1, loads three 0.15/8 um, divider 66 repeats of 0.15/0.75 um, drive 0.15/3 um, sink of six 0.15/110 um in series on d
-     - the landed first stage; the output current, about 3 nA, puts the unity gain at 9 to 28 kHz with 12 pF
+   * - servo_shifted followers
+     - nMOS 40/8 um in 4 fingers, each on an 8/40 um sink on NB at 0.72 uA (1.15 uA at slow_cold)
+     - 320 um2 a device, so that their threshold mismatch adds about 0.3 mV; the shifted inputs sit at 0.39 V (slow_cold) to 1.03 V (fast_hot), leaving the tail 0.17 V of VSD at fast_hot
+   * - servo_shifted stage
+     - servo_p's pair, folds, cascodes, loads and shunts; drive 0.3/40 um, sink of four 0.15/100 um in series on NB
+     - servo_p measured 0.55 mV; the output current, about 1.5 nA, puts the unity gain at 14.7 to 24.8 kHz with 12 pF
    * - C_G
      - 46 units (23 pF) and 24 units (12 pF)
      - in-band gain 2.1 to 3.6 % over its DC value; the area budget's most
@@ -102,96 +107,96 @@ From ``bin/coogm buffer`` on netlist/vdiba_biquad.spice of the current commit (b
      - least margin (mV)
      - IDD (uA)
    * - typical
-     - 19.88
-     - -0.61
-     - 10.30
-     - +2.97
-     - +0.49
-     - +0.38
-     - +0.38
+     - 19.87
+     - -0.64
+     - 10.42
+     - +4.25
+     - +0.46
+     - +0.36
+     - +0.36
      - +0.435
-     - +0.418
+     - -0.017
      - 65.5, servo 2 sink
-     - 38.8
+     - 39.9
    * - slow_hot
      - 19.93
-     - -0.34
-     - 10.35
-     - +3.46
-     - +0.41
-     - +0.30
-     - +0.30
+     - -0.35
+     - 10.32
+     - +3.17
+     - +0.40
+     - +0.28
+     - +0.28
      - +0.378
-     - -0.150
+     - -0.029
      - 3.1, servo 2 sink
-     - 39.0
+     - 39.6
    * - slow_cold
      - 19.38
-     - -3.08
-     - 10.35
-     - +3.45
-     - -0.25
+     - -3.09
+     - 10.25
+     - +2.49
+     - -0.26
+     - -0.20
      - -0.19
-     - -0.18
      - +0.805
-     - +0.278
+     - +0.528
      - -45.7, servo 2 sink
-     - 39.0
+     - 41.5
    * - fast_cold
-     - 19.70
-     - -1.51
-     - 10.43
-     - +4.29
-     - +0.68
-     - +0.50
-     - +0.51
+     - 19.69
+     - -1.56
+     - 10.71
+     - +7.12
+     - +0.63
+     - +0.46
+     - +0.46
      - +0.663
-     - +0.694
-     - 123.0, servo 1 load x
-     - 38.6
+     - -0.053
+     - 146.9, servo 2 sink
+     - 40.0
    * - fast_hot
-     - 20.39
-     - +1.95
-     - 10.46
-     - +4.63
-     - +1.71
-     - +1.05
-     - +1.05
+     - 20.37
+     - +1.84
+     - 10.79
+     - +7.86
+     - +1.60
+     - +0.98
+     - +0.94
      - -0.061
-     - -0.000
-     - 14.8, servo 1 divide
-     - 39.3
+     - -1.440
+     - 19.97, lower IBUF diode
+     - 39.5
    * - slow_fast
      - 19.60
-     - -1.99
-     - 10.53
-     - +5.27
-     - +0.48
-     - +0.35
-     - +0.35
+     - -2.00
+     - 10.45
+     - +4.54
+     - +0.46
+     - +0.33
+     - +0.34
      - +0.925
-     - +0.219
+     - +0.452
      - 94.3, servo 2 sink
-     - 39.0
+     - 40.2
    * - fast_slow
-     - 20.03
-     - +0.16
-     - 10.14
-     - +1.44
-     - +0.50
-     - +0.40
-     - +0.41
+     - 20.02
+     - +0.11
+     - 10.41
+     - +4.06
+     - +0.45
+     - +0.36
+     - +0.36
      - +0.164
-     - +0.593
+     - -0.304
      - 36.5, servo 2 sink
-     - 38.6
+     - 39.6
 
-VG2 and VG1 span 0.130 V and 0.259 V at slow_cold to 0.488 V and 0.977 V at fast_hot. IDD counts both buffers, both branches and IBUF itself.
+VG2 and VG1 span 0.130 V and 0.259 V at slow_cold to 0.489 V and 0.975 V at fast_hot. IDD counts both buffers, both branches and IBUF itself.
 
 Servo loops and power-up
 ------------------------
 
-From benches/buffer/loop.cir, which breaks each loop at the servo's sense input, a gate, with 1 TH and injects through 1 F, and from benches/buffer/powerup.cir, which ramps VDD, VREF and IBUF from 0 V in 10 us and gives the last time that the servo error exceeds 1 mV.
+From benches/buffer/loop.cir, which breaks each loop at the servo's sense input, a gate, with 1 TH and injects through 1 F, and from benches/buffer/powerup.cir, which ramps VDD, VREF and IBUF from 0 V in 10 us and gives the last time that the servo error lies more than 1 mV from its final value.
 
 .. list-table::
    :header-rows: 1
@@ -209,67 +214,67 @@ From benches/buffer/loop.cir, which breaks each loop at the servo's sense input,
      - 84.2
      - 18.8
      - 83.7
-     - 76.3
-     - 16.5
-     - 85.8
+     - 79.6
+     - 20.5
+     - 80.7
      - not run
      - not run
    * - slow_hot
      - 81.4
      - 13.3
      - 83.5
-     - 75.0
-     - 9.2
-     - 87.0
+     - 81.2
+     - 15.2
+     - 80.2
      - not run
      - not run
    * - slow_cold
      - 65.4
      - 20.9
      - 83.7
-     - 59.3
-     - 18.5
-     - 85.6
-     - 42
-     - 132
+     - 91.1
+     - 24.8
+     - 79.4
+     - 44
+     - 57
    * - fast_cold
      - 76.8
      - 19.5
      - 85.9
-     - 73.9
-     - 28.0
-     - 84.3
+     - 72.1
+     - 22.0
+     - 83.2
      - not run
      - not run
    * - fast_hot
      - 61.4
      - 13.2
      - 85.5
-     - 50.7
-     - 9.0
-     - 88.0
-     - 92
-     - 306
+     - 55.0
+     - 14.7
+     - 83.5
+     - 95
+     - 135
    * - slow_fast
      - 77.1
      - 14.9
      - 85.5
-     - 71.8
-     - 17.1
-     - 85.5
+     - 72.8
+     - 17.2
+     - 82.6
      - not run
      - not run
    * - fast_slow
      - 89.0
      - 22.1
      - 82.0
-     - 79.8
-     - 15.7
-     - 86.2
+     - 84.8
+     - 22.9
+     - 79.4
      - not run
      - not run
 
-Both servos cross unity between 3 and 30 kHz at every corner, 9.0 to 28.0 kHz, against 43 to 155 kHz for the hand-drawn servos that came before. Power-up runs at slow_cold and fast_hot, the corners that bound VG and the z level. At fast_cold, slow_fast and fast_slow its transient stalls on the IBUF node during the ramp, with gear integration and 1e12 ohm on IBUF as well, so ``coogm buffer`` runs it at the two corners only.
+Both servos cross unity between 3 and 30 kHz at every corner, 13.2 to 24.8 kHz, against 43 to 155 kHz for the hand-drawn servos that came before. Servo 1's final error at fast_hot is 1.44 mV, so power-up counts settling from the final value rather than from zero. Power-up runs at slow_cold and fast_hot, the corners that bound VG and the z level. At fast_cold, slow_fast and fast_slow its transient stalls on the IBUF node during the ramp, with gear integration and 1e12 ohm on IBUF as well, so ``coogm buffer`` runs it at the two corners only.
 
 Buffer gain
 -----------
@@ -293,64 +298,64 @@ From benches/buffer/gain.cir with 1.24 pF on each W and Z driven through the hol
      - 1.0252
      - +3.02
      - 41.5
-     - 0.9763
-     - 1.0031
+     - 0.9761
+     - 1.0029
      - +2.74
-     - 27.3
+     - 27.6
    * - slow_hot
      - 0.9946
      - 1.0195
      - +2.51
      - 31.7
      - 0.9809
-     - 1.0018
-     - +2.13
+     - 1.0017
+     - +2.12
      - 20.9
    * - slow_cold
      - 0.9943
      - 1.0229
      - +2.88
      - 51.8
-     - 0.9810
-     - 1.0075
-     - +2.70
-     - 34.9
+     - 0.9811
+     - 1.0073
+     - +2.68
+     - 34.6
    * - fast_cold
      - 0.9956
      - 1.0317
      - +3.63
      - 51.4
-     - 0.9659
-     - 0.9990
-     - +3.43
-     - 34.6
+     - 0.9656
+     - 0.9986
+     - +3.42
+     - 35.4
    * - fast_hot
      - 0.9962
      - 1.0277
      - +3.16
-     - 31.9
-     - 0.9671
-     - 0.9930
-     - +2.68
-     - 21.0
+     - 31.8
+     - 0.9660
+     - 0.9926
+     - +2.76
+     - 21.6
    * - slow_fast
      - 0.9954
      - 1.0255
      - +3.02
      - 40.8
-     - 0.9743
-     - 1.0014
-     - +2.78
-     - 27.7
+     - 0.9744
+     - 1.0013
+     - +2.75
+     - 27.5
    * - fast_slow
      - 0.9950
      - 1.0250
      - +3.01
-     - 42.0
-     - 0.9780
-     - 1.0045
-     - +2.71
-     - 27.0
+     - 41.9
+     - 0.9776
+     - 1.0043
+     - +2.73
+     - 27.6
 
 Noise and supply step
 ---------------------
@@ -375,81 +380,162 @@ From benches/buffer/noise.cir, integrated at the open W from 10 kHz to 20 MHz. T
      - 44.3
      - 35.9
      - 25.9
-     - 90.4
-     - 47.9
-     - 76.6
+     - 60.6
+     - 47.7
+     - 37.4
      - 53.2
      - 2.0
-     - 60.3
-     - 2.4
+     - 60.2
+     - 2.3
    * - slow_hot
      - 54.3
      - 47.0
-     - 27.2
-     - 93.3
-     - 61.6
-     - 70.1
+     - 27.1
+     - 73.9
+     - 61.7
+     - 40.8
      - 53.7
      - 2.3
      - 60.1
-     - 4.2
+     - 2.7
    * - slow_cold
      - 37.8
      - 28.5
      - 24.8
-     - 102.0
-     - 38.0
-     - 94.7
+     - 52.7
+     - 38.2
+     - 36.4
      - 52.1
      - 1.6
-     - 60.2
-     - 2.1
+     - 60.4
+     - 1.9
    * - fast_cold
      - 35.1
-     - 9.0
-     - 33.9
-     - 81.5
-     - 31.2
-     - 75.3
+     - 28.3
+     - 20.7
+     - 48.3
+     - 37.4
+     - 30.6
      - 53.1
      - 2.0
-     - 61.0
+     - 60.4
      - 2.2
    * - fast_hot
      - 53.0
      - 46.7
      - 24.9
-     - 79.6
-     - 61.1
-     - 50.9
+     - 71.0
+     - 60.6
+     - 37.0
      - 54.8
      - 3.3
-     - 60.5
-     - 4.1
+     - 60.1
+     - 3.8
    * - slow_fast
      - 42.9
-     - 36.1
+     - 36.2
      - 23.0
-     - 94.9
-     - 47.5
-     - 82.2
+     - 58.7
+     - 47.6
+     - 34.3
      - 53.4
      - 2.2
-     - 60.3
-     - 2.6
+     - 60.2
+     - 2.4
    * - fast_slow
      - 45.4
      - 35.8
      - 27.9
-     - 85.8
-     - 48.1
-     - 71.0
+     - 61.9
+     - 47.7
+     - 39.4
      - 53.0
      - 1.9
-     - 60.4
-     - 2.3
+     - 60.2
+     - 2.1
 
-The bias branches add 23 to 34 uV at the open W2 and 51 to 95 uV at the open W1, against 48 to 54 uV and 127 to 205 uV with the hand-drawn servos. At fast_cold the lone copy of buffer 2 gives 9.0 uV, far under the other corners; that split was not examined further. At OUT, where the filter loop suppresses W's noise below f0, the bias group of the noise_lp split is 3.5 to 4.7 uV at the seven corners (doc/noise.rst).
+The bias branches add 21 to 28 uV at the open W2 and 31 to 41 uV at the open W1, against 51 to 95 uV at W1 with the nMOS-input servo 1 before servo_shifted and 127 to 205 uV with the hand-drawn servos. At OUT, where the filter loop suppresses W's noise below f0, the bias group of the noise_lp split is 3.5 to 4.0 uV at the seven corners (doc/noise.rst).
+
+Mismatch at every corner
+------------------------
+
+``make mc`` at commit 93441b2 ran 300 samples of signoff's ac_lp bench at each corner of the limits, on the schematic, with seeds 1 to 300, and 300 samples of the op bench at typical, slow_cold and fast_cold. No sample lies outside lp_q or lp_gain_dc at any corner, nor outside lp_f0_nominal at typical, where that row applies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Q least (seed)
+     - Q greatest (seed)
+     - DC gain least, dB (seed)
+     - DC gain greatest, dB (seed)
+   * - typical
+     - 0.6790 (51)
+     - 0.7497 (159)
+     - -0.2608 (159)
+     - -0.2556 (51)
+   * - slow_hot
+     - 0.6616 (51)
+     - 0.7102 (227)
+     - -0.3393 (159)
+     - -0.3332 (51)
+   * - slow_cold
+     - 0.6644 (51)
+     - 0.7470 (77)
+     - -0.2384 (135)
+     - -0.2324 (51)
+   * - fast_cold
+     - 0.6992 (51)
+     - 0.7952 (159)
+     - -0.2189 (135)
+     - -0.2115 (51)
+   * - fast_hot
+     - 0.6893 (51)
+     - 0.7416 (159)
+     - -0.4276 (159)
+     - -0.3820 (200)
+   * - slow_fast
+     - 0.6780 (51)
+     - 0.7458 (159)
+     - -0.2581 (159)
+     - -0.2509 (41)
+   * - fast_slow
+     - 0.6823 (51)
+     - 0.7538 (159)
+     - -0.2642 (100)
+     - -0.2592 (51)
+
+The Q row keeps 0.012 of margin at fast_cold, where the nMOS-input servo 1 before it let 4 samples of 300 pass 0.807, and the DC gain row 0.072 dB at fast_hot. The op bench gave these spreads, one sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - servo 2 offset (mV)
+     - servo 1 offset (mV)
+     - buffer 2 (% of copy)
+     - buffer 1 (% of copy)
+     - least buffer 1 (uA, seed)
+   * - typical
+     - 0.603
+     - 0.728
+     - 6.66
+     - 7.56
+     - 7.97 (167)
+   * - slow_cold
+     - 0.842
+     - 0.916
+     - 8.41
+     - 9.71
+     - 7.01 (167)
+   * - fast_cold
+     - 0.574
+     - 0.698
+     - 8.39
+     - 9.71
+     - 7.69 (167)
+
+Both servos stay under 1 mV, and servo 1's figures lie within 4 % of the sizer's predictions of 0.748, 0.950 and 0.713 mV. The buffer currents' spread is the listed miss bias-6.1: at 2.6 to 3.3 % per mV the servos account for about 2 to 3 % of it, and the IBUF bank and the unit copies of M5 and M6 for the rest. Seed 51 gives the least Q at every corner and seed 159 the greatest at five, so the extremes follow the draw rather than the corner.
 
 Rules
 -----
@@ -465,22 +551,24 @@ tests/buffer.test runs op, loop and gain at the seven corners and holds the rule
      - misses
    * - buffer current against its copy (buffer-1.2)
      - 5 %
-     - buffer 1 at +5.27 % at slow_fast
+     - buffer 1 at +7.12 % at fast_cold and +7.86 % at fast_hot
    * - servo error (buffer-1.4)
      - 0.5 mV
-     - servo 2 at 0.80 mV at slow_cold, 0.66 mV at fast_cold and 0.93 mV at slow_fast; servo 1 at 0.69 mV at fast_cold and 0.59 mV at fast_slow
+     - servo 2 at 0.80 mV at slow_cold, 0.66 mV at fast_cold and 0.93 mV at slow_fast; servo 1 at 0.53 mV at slow_cold and 1.44 mV at fast_hot
    * - saturation margin (buffer-1.5)
      - 20 mV
-     - servo 2's sink at -45.7 mV at slow_cold and +3.1 mV at slow_hot, servo 1's sink at -32.2 mV at slow_cold, servo 1's divider diode at +14.8 mV at fast_hot
+     - servo 2's sink at -45.7 mV at slow_cold and +3.1 mV at slow_hot, the lower IBUF diode at +19.97 mV at fast_hot
    * - servo loop gain (buffer-1.7)
      - 60 dB
-     - servo 1 at 59.3 dB at slow_cold and 50.7 dB at fast_hot
+     - servo 1 at 55.0 dB at fast_hot
 
 The output sinks are the rule that the kit makes hardest. At slow_cold VG2 sits at 0.130 V. A sink that copies a diode runs at the diode's density, and a diode that keeps 20 mV of margin at fast_hot needs about 1.5 uA per unit W/L at L 2 um, where a copy's VDSAT at slow_cold is 0.11 to 0.125 V. A sink in weak inversion on its own diode (attempt 15 below) kept 28.9 mV at slow_cold, but its diode then fell 87 mV under VDSAT at fast_hot, and the leakage of nA devices at 125 C set servo 2's error to 1.6 mV there.
 
-At fast_hot the gate current of M6 gives VG a conductance that the loop must overcome: 2.4 nS for buffer 1's 10 units at VG1 0.977 V and 2.6 nS for buffer 2's 20 units at VG2 0.489 V, from two op runs 1 mV apart of a lone M6 at those levels (0.34 nS at typical, 0.11 nS at slow_cold for buffer 1). A loop gain of 60 dB then needs an overall transconductance of 2.4 uS into VG1, which with 12 pF is a unity-gain frequency of 32 kHz at fast_hot, and the unity-gain frequency at fast_cold runs about three times that at fast_hot. With the landed 12 pF, 60 dB at fast_hot and 30 kHz at fast_cold cannot both hold; attempt 23, at 51 kHz at fast_hot, reached 68 dB there. Servo 2, with 23 pF, sits at 61.4 dB.
+At fast_hot the gate current of M6 gives VG a conductance that the loop must overcome: 2.4 nS for buffer 1's 10 units at VG1 0.977 V and 2.6 nS for buffer 2's 20 units at VG2 0.489 V, from two op runs 1 mV apart of a lone M6 at those levels (0.34 nS at typical, 0.11 nS at slow_cold for buffer 1). A loop gain of 60 dB then needs an overall transconductance of 2.4 uS into VG1, which with 12 pF is a unity-gain frequency of 32 kHz at fast_hot, and the unity-gain frequency at fast_cold ran about three times that at fast_hot for the nMOS-input fold and runs 1.5 times for servo_shifted. With the landed 12 pF, 60 dB at fast_hot and 30 kHz at fast_cold cannot both hold; attempt 23, at 51 kHz at fast_hot, reached 68 dB there. servo_shifted crosses unity at 14.7 kHz at fast_hot and 22.0 kHz at fast_cold and gains 55.0 dB at fast_hot, which leaves servo 1 an error of 1.44 mV there. Servo 2, with 23 pF, sits at 61.4 dB.
 
-Servo 1's first stage is the landed one. Its random offset, 7.8 mV one sigma in the Monte Carlo runs (doc/sizer.rst), comes from its fold sources, which carry 4.5 times the pair's current at gm/ID 28, and from its 0.15 um loads, whose width mismatch the kit draws once for all three repeats. Servo 2, whose folds and loads were redesigned, measured 0.55 mV.
+Servo 1's random offset is 0.73 mV one sigma over 300 samples at typical and 0.92 mV at slow_cold (Mismatch at every corner, above), against 7.77 mV for the nMOS-input fold before it, whose fold sources carried 4.5 times the pair's current. Buffer 1's current now spreads 7.6 % of its copy at typical, near buffer 2's 6.7 %: the IBUF bank and the unit copies of M5 and M6 that set both currents, not the servos, dominate that spread.
+
+Buffer 1 runs 2.5 to 7.9 % over its copy in the op, most at fast_cold and fast_hot. T1 sits 0.9 to 1.8 mV under z2 at every corner: the target diode has its VSG across it, while buffer 2's M5, whose density it copies, has VDD - VREF, and buffer 2's own current error moves z2 as well. At about 3 to 4 % per mV, buffer 1 follows. The nMOS fold before this servo had a systematic offset of its own that happened to offset part of this. A target whose diode runs at M5's VSD, for example with its drain held at VREF by a loop, would remove the cause; it is not built.
 
 Attempts
 --------
@@ -593,6 +681,34 @@ The generated bias took these further attempts for the unity-gain window and the
      - offset sigma 1.01 mV; unity 3.0 to 7.2 kHz, 42.6 to 69 dB, errors +2.3 mV at slow_cold and -3.8 mV at fast_hot; power-up stalled
 
 Attempts 27 and 28 show that a first stage of large pair and fold areas, folds at 1.6 times the pair's current and wide loads brings servo 1's offset under 1 mV in the model. At the lower branch current the loads and shunts fall into weak inversion, which at fast_hot puts the diodes under VDSAT and lets the errors follow the corner, so none of them was kept.
+
+Servo 1 then took its inputs through nMOS followers into servo_p's stage. These attempts ran the op and loop benches at the seven corners, and 30 samples of the op bench at typical where the table gives an offset:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - attempt
+     - change
+     - result
+   * - 30
+     - followers 40/8 um on 7/16 um sinks on NB, servo_p's stage with drive 0.3/48 um and a sink of four 0.15/120 um
+     - unity 12.4 to 21 kHz, 53.5 dB and an error of -1.57 mV at fast_hot
+   * - 31
+     - drive 0.3/34 um, sink of four 0.15/85 um
+     - unity 17.4 to 29.1 kHz, too near the window's top at fast_cold; 56.4 dB at fast_hot
+   * - 32
+     - a sink that mirrors the drive, a pMOS copy on x into an nMOS diode, to centre x over the corners
+     - the narrow diode's threshold falls near zero at ff and 125 C, and it lost its 20 mV margin at the hot corners
+   * - 33
+     - the bank's diodes at 3.5/4 um for the copies' spread
+     - buffer 1's spread 4.7 % and buffer 2's 5.3 % of the copies, but the lower IBUF diode under its 20 mV at fast_hot
+   * - 34
+     - drive 0.3/40 um, sink of four 0.15/100 um
+     - unity 14.9 to 24.8 kHz, 55.0 dB at fast_hot; offset 0.68 mV over 30 samples; the 7/16 um sinks carry 1.38 uA each at typical and 1.92 uA at slow_cold, 2.2 uA over the landed bias
+   * - 35
+     - sinks of 8/40 um, as long as the folds
+     - 0.72 uA each at typical, offset 0.65 mV over 30 samples and 0.83 mV at slow_cold, servo 1's tail 29 mV over VDSAT at fast_hot; kept
 
 Second opinions
 ---------------

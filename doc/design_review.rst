@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, and one of the landed buffers in the closed loop with behavioural OTAs raised R4-2 and R4-3. The review of the table changes that followed raised R5-1 to R5-4, and a transistor-level biquad measured outside the project raised R6-1 to R6-4. Every finding below changed the design or its list of open items, and none eased a row of the specification.
+The architecture had one review round before any design work, by three readers who were each given only the requirements and the architecture and who each hunted one kind of failure: ordinary operation, limits and mode changes, and budgets. Their numbers came from hand calculation and single-device ngspice probes on the kit's models. A second reading of the architecture raised the cases R2-1 and R2-2. Both were probed on one buffer with the kit's models, and both held (doc/probes.rst). They moved the buffer bias from a passive replica to a replica held by a servo, and that change had its own reading, which raised R3-1 to R3-5. A measurement of the landed tables against a published point of another project's tables on the same kit raised R4-1, and one of the landed buffers in the closed loop with behavioural OTAs raised R4-2 and R4-3. The review of the table changes that followed raised R5-1 to R5-4, and a transistor-level biquad measured outside the project raised R6-1 to R6-4. Monte Carlo runs at every corner raised R9-1 and R9-2. Servo 1's change to inputs shifted by nMOS followers had one reading, by a reader given only the architecture's buffer bias and these findings, which raised R10-1 to R10-6, and the noise tests of the changed netlist raised R10-7. Every finding below changed the design or its list of open items, and none eased a row of the specification.
 
 The last column names the test, bench or make target that covers each finding. Where that part is not built yet, the row says so and the item stands in signoff/pending.
 
@@ -97,8 +97,8 @@ The last column names the test, bench or make target that covers each finding. W
    * - R3-5
      - medium
      - A pMOS-input servo for buffer 1 has no tail headroom at slow_cold, since its inputs sit at the z level of 0.67 V.
-     - Buffer 1's servo takes an nMOS input pair and an output stage that reaches its lowest VG. Servo tails set only the servo's bandwidth and are exempt from the 2 % copy rule.
-     - the generated servo_n has an nMOS pair (lib/coogm/bias.tcl); benches/buffer/op.cir at slow_cold, held by tests/buffer.test 1.5 (servo tails saturated; both output sinks are the listed miss buffer-1.5)
+     - Buffer 1's servo took an nMOS input pair and an output stage that reaches its lowest VG; since R9-1 its inputs are shifted down by nMOS followers into a pMOS pair, whose inputs then sit at 0.39 V at slow_cold. Servo tails set only the servo's bandwidth and are exempt from the 2 % copy rule.
+     - the generated servo_shifted (lib/coogm/bias.tcl); benches/buffer/op.cir at every corner, held by tests/buffer.test 1.5 (servo tails saturated, servo 1's with 29 mV at fast_hot; servo 2's output sink is the listed miss buffer-1.5)
    * - R4-1
      - high
      - The tables' gate capacitance was PSP's intrinsic cgg alone, without the overlaps cgsol and cgdol that the model reports apart. At nMOS L 0.13 um, gm/ID 15, VDS 0.75 V at typical the table gave 1.20 fF and ft 60 GHz, where an AC run of the gate gives 7.27 fF and ft is near 9.9 GHz. The z-node parasitics, M6's gate capacitance behind k, the mirror doublets and the buffer poles would all come out several times low. The ft test read gm and cgg from an op of the same device, so it could not fail.
@@ -114,6 +114,7 @@ The last column names the test, bench or make target that covers each finding. W
      - ngspice 45 prints wrong integrated noise totals per PSP device and lists each device's flicker entry twice, so a split or a prediction check built on those totals reports nonsense.
      - Splits integrate the spectra of the density plot, and the sum of the parts is held against onoise_total.
      - benches/noise_lp_post.tcl, which reads only the density plot and fails when the parts stray 0.5 % from vn_uvrms; tests/noise.test 3.2 (parts within 0.5 % of onoise_total at every corner, 0.001 % measured) and 2.1 to 2.5
+   * - R5-1
      - high
      - The grid stopped at 0.75 V of VDS and 0.4 V of VSB, and a lookup off it is an error. A2's input pair sits at VSB 0.57 V at typical and 0.9 V at fast_hot, A2's tail sees the same as VDS, buffer 1's M6 and replica see 0.81 to 1.15 V of VSD and servo_p's drive up to 0.95 V, so the sizer would stop at typical on the device that sets w0.
      - VDS to 1.35 V and VSB to 1 V with coarser steps above 0.75 V and 0.4 V, L to 10 um, still one model load per corner. Devices narrower than 1 um, longer than 10 um or stacked are simulated by the sizer and never looked up.
@@ -123,6 +124,7 @@ The last column names the test, bench or make target that covers each finding. W
      - Narrow and stacked devices do not scale from 5 um fingers: a 0.15/10 um device against the scaled table is +11 % at typical, -47 % at slow_cold and +83 % at fast_hot, and a stack of twelve carries 0.47 to 0.80 of one device twelve times as long.
      - Devices narrower than 1 um, longer than 10 um or stacked are simulated by the sizer at their bias point, one op deck per corner, and never looked up.
      - the sizer's bias step takes every bias device from an op of the biquad per corner (coogm::noise::bias_operating); tests/bias.test 5.4 holds those currents against an op of the committed netlist at seven corners, and 5.1 the servo loops built from them against the loop bench
+   * - R5-3
      - high
      - OUT carries about 2.2 pF, not 1.24 pF, and buffer 2's pole sits at 16 to 26 f0, so a rule of buffer poles above 30 f0 cannot hold within the supply limit.
      - The 30 f0 rule is dropped. The sizer's model carries OUT's real capacitance (the load, A1's v- gate, M5's drain, M6's gate to W) and every device's capacitances, and the predistortion takes the excess phase at typical.
@@ -152,3 +154,48 @@ The last column names the test, bench or make target that covers each finding. W
      - In ngspice 45 the kit draws its mismatch while the deck is read, and ``set rndseed`` alone gave a new draw on every run, so a Monte Carlo run was not repeatable. ``.option seed=N`` in the deck fixes the draw.
      - Every Monte Carlo deck of the project writes its seed as a deck option as well.
      - coogm::buffer::run with seeds writes both (lib/coogm/buffer.tcl); tests/bias.test 6.3 (two runs with one seed agree, two seeds differ) and 6.4 (a seed that is not a positive whole number is refused)
+   * - R9-1
+     - high
+     - Under mismatch at the corners servo 1's 7.77 mV offset broke binding rows that signoff, sampling only at typical, never sees. Over 300 samples Q passed 0.807 in 4 at fast_cold (worst 0.821) and 2 at slow_cold, and the DC gain fell under -0.5 dB in 5 at ff, 125 C, 1.08 V. Each such sample ran buffer 1 at 2.0 to 7.7 uA against its 10 uA copy.
+     - Servo 1's inputs are shifted down by matched 40/8 um nMOS followers into a folded stage of servo 2's sizes (servo_shifted, doc/buffer.rst), and ``make mc`` runs 300 samples of ac_lp at every corner.
+     - tests/bias.test 6.2 and 6.5 (30 samples at typical: servo 1 at 0.65 mV against 0.75 mV predicted); ``make mc`` at commit 93441b2 (300 samples at each corner, none outside lp_q or lp_gain_dc, Q at most 0.795 at fast_cold and DC gain at least -0.428 dB at fast_hot; servo 1 at 0.70 to 0.92 mV over 300 samples at typical, slow_cold and fast_cold); the buffer currents' spread, 6.7 % and 7.0 %, stays the listed miss bias-6.1 (R10-3)
+   * - R9-2
+     - medium
+     - At the tuned bias buffer 1 runs 9.2 % over its copy at ff, 125 C with worst-case capacitors and 8.1 % at ss, 125 C, 1.32 V, beyond what the seven corners show. No row covers it.
+     - Kept with the listed miss sizer-6.2. The crossings study records the tuned buffer currents at each crossing.
+     - the crossings study, not run yet (coogm:study:corner_crossings)
+   * - R10-1
+     - high
+     - 60 dB of servo 1 loop gain at fast_hot looks out of reach. With C_G setting the dominant pole the DC gain is about 2 pi f_u C_G over VG1's conductance, and at 30 kHz, 12 pF and M6's 2.4 nS of gate current that is 59.5 dB.
+     - Kept as the listed miss buffer-1.7 (55.0 dB at fast_hot, above 72 dB elsewhere). The error that it leaves, 1.44 mV at fast_hot, is measured directly in the op bench and is part of the listed miss buffer-1.4.
+     - tests/buffer.test 1.7 and 1.4
+   * - R10-2
+     - high
+     - Buffer 1 runs 3 to 8 % over its copy, past the 5 % rule at the fast corners. The cause is the target diode, which runs at its VSG while buffer 2's M5 runs at VDD - VREF. The new servo neither causes nor mends it.
+     - The cause is recorded in doc/buffer.rst and kept as the listed miss buffer-1.2 (+7.12 % at fast_cold, +7.86 % at fast_hot). A target whose diode runs at M5's VSD is not built.
+     - tests/buffer.test 1.2
+   * - R10-3
+     - high
+     - With servo 1 under 1 mV the buffer currents still spread about 7 % of their copies, so the bank and the unit copies of M5 and M6, not the servos, set R6-1's spread.
+     - Kept as the listed miss bias-6.1. A bank of 3.5/4 um diodes lowered buffer 1's spread to 4.7 % in an earlier run but cost the lower diode its 20 mV margin at fast_hot, so it was not kept.
+     - tests/bias.test 6.1
+   * - R10-4
+     - medium
+     - The followers' 0.3 mV leaves out their sinks, whose current mismatch reaches the input through the followers' 1/gm and could add about 0.5 mV.
+     - The sizer's offset sigma sums every device of the servo, followers and sinks included. The sinks are 8/40 um at 0.72 uA, which cut the sigma over 30 samples from 0.68 to 0.65 mV against 7/16 um sinks.
+     - tests/bias.test 6.2 (prediction within 25 % of the 30 samples) and 3.2
+   * - R10-5
+     - medium
+     - The tail's VSD at fast_hot does not follow VDD, the followers have little VGS at slow_cold, and the followers' gate area loads S1 and T1, so headroom, poles and power-up need showing at every corner.
+     - The op bench holds every servo device 20 mV over VDSAT at every corner (servo 1's tail 29 mV at fast_hot), the loop bench gives 79 to 84 degrees of phase margin, and power-up settles in 57 us (slow_cold) and 135 us (fast_hot).
+     - tests/buffer.test 1.5 and 1.8, tests/bias.test 5.1 and 5.2
+   * - R10-6
+     - low
+     - The followers and their sinks are noisy and add current. The architecture's table still gives buffer 1's servo an nMOS pair.
+     - Every servo device is in the noise model, and the bias group at OUT stays under 10 uV at every corner. The bias takes 9.6 uA at typical besides the buffers, against 8.6 uA before. doc/buffer.rst describes servo_shifted; the architecture's table lies outside this repository.
+     - tests/noise.test 3.5; the supply figures in doc/buffer.rst
+   * - R10-7
+     - medium
+     - The noise model put the bias group at OUT 4.8 dB under the bench's split at typical. A saturated device's drain charge follows its gate through cdg, 17 fF against a cgd of 0.13 fF for servo 1's 0.3/40 um drive, and the model carried only the reciprocal cgd, so the noise at x reached VG1 above a few hundred kHz in the bench and not in the model.
+     - The op of the bias devices reads cdg, and the model adds the difference from cgd as a transcapacitance from gate to drain. The model's transimpedance from servo 1's x to OUT at 1 MHz went from 543 to 1934 ohm against 1918 ohm in an AC run.
+     - tests/noise.test 1.11 (the transcapacitance against a hand figure), 3.6 (seven bias nodes against an AC run that injects current there, at 1 MHz) and 3.3

@@ -152,63 +152,63 @@ The predictions beside ngspice runs of the generated netlists on the current com
      - IB for 2 MHz (uA)
      - supply at that IB (uA)
    * - typical
-     - 2.0000, 2.0036
-     - 0.7050, 0.7181
-     - -0.258, -0.258
-     - 68.84, 68.24
+     - 2.0000, 2.0025
+     - 0.7050, 0.7173
+     - -0.258, -0.259
+     - 69.44, 69.33
      - 115.74, 115.59
      - 3.528
-     - 68.8
+     - 69.4
    * - slow_hot
-     - 1.3701, 1.3728
-     - 0.6782, 0.6888
+     - 1.3701, 1.3726
+     - 0.6782, 0.6889
      - -0.337, -0.336
-     - 68.35, 67.98
+     - 68.95, 68.61
      - 84.85, 84.62
      - 6.558
-     - 91.9
+     - 92.5
    * - slow_cold
-     - 2.1263, 2.1275
-     - 0.6985, 0.7101
+     - 2.1263, 2.1268
+     - 0.6985, 0.7105
      - -0.236, -0.236
-     - 66.19, 65.94
+     - 66.79, 68.43
      - 133.62, 133.29
      - 3.228
-     - 63.9
+     - 64.5
    * - fast_cold
-     - 2.8087, 2.8204
-     - 0.7360, 0.7506
+     - 2.8087, 2.8208
+     - 0.7360, 0.7496
      - -0.216, -0.216
-     - 70.05, 69.13
+     - 70.65, 70.48
      - 152.15, 151.88
      - 2.087
-     - 58.1
+     - 58.7
    * - fast_hot
-     - 1.7410, 1.7519
-     - 0.7024, 0.7196
-     - -0.419, -0.405
-     - 71.18, 70.91
+     - 1.7410, 1.7524
+     - 0.7024, 0.7184
+     - -0.419, -0.402
+     - 71.78, 71.13
      - 92.69, 92.71
      - 4.465
-     - 78.9
+     - 79.5
    * - slow_fast
-     - 1.9717, 1.9745
-     - 0.7012, 0.7138
+     - 1.9717, 1.9739
+     - 0.7012, 0.7141
      - -0.256, -0.255
-     - 68.62, 68.18
+     - 69.22, 69.37
      - 113.82, 113.64
      - 3.609
-     - 69.3
+     - 69.9
    * - fast_slow
-     - 2.0295, 2.0335
-     - 0.7087, 0.7222
+     - 2.0295, 2.0340
+     - 0.7087, 0.7214
      - -0.262, -0.262
-     - 69.05, 68.29
+     - 69.65, 69.26
      - 117.76, 117.60
      - 3.446
-     - 68.4
+     - 69.0
 
-Over signoff's 30 samples at typical (``--samples 30``) f0 ran from 1.964 to 2.070 MHz, Q from 0.696 to 0.742 and the DC gain from -0.260 to -0.257 dB. Every binding row that these decks measure is met on the schematic at every corner.
+Over signoff's 30 samples (``signoff sim signoff/vdiba_biquad.toml ac_lp --schematic``) f0 ran from 1.937 to 2.059 MHz at typical, and Q from 0.680 to 0.774 and the DC gain from -0.420 to -0.213 dB over the seven corners. Every binding row that these decks measure is met on the schematic at every corner.
 
 The VDIBA in the biquad's DC loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -223,27 +223,27 @@ The VDIBA in the biquad's DC loop
      - buffer 1 predicted, op (uA)
    * - typical
      - 20.12, 19.96
-     - 10.18, 10.22
+     - 10.18, 10.35
    * - slow_hot
      - 20.16, 20.06
-     - 10.10, 10.22
+     - 10.10, 10.19
    * - slow_cold
-     - 20.15, 19.52
-     - 10.02, 10.21
+     - 20.15, 19.51
+     - 10.02, 10.12
    * - fast_cold
      - 20.09, 19.74
-     - 10.37, 10.39
+     - 10.37, 10.67
    * - fast_hot
-     - 20.12, 20.47
-     - 10.44, 10.42
+     - 20.12, 20.48
+     - 10.44, 10.73
    * - slow_fast
-     - 20.12, 19.70
-     - 10.21, 10.44
+     - 20.12, 19.69
+     - 10.21, 10.37
    * - fast_slow
-     - 20.10, 20.10
-     - 10.17, 10.07
+     - 20.10, 20.11
+     - 10.17, 10.32
 
-At typical A1's offset is +0.194 mV predicted and +0.197 mV in the op, A2's +0.079 and +0.073 mV, and the loop gain 32.98 predicted and 33.32 in the AC run of the opened loop. At fast_hot the offsets are +0.279 against +0.288 mV and -0.158 against -0.093 mV (A2's bound there 0.271 mV), and the loop gain 20.20 against 21.11. Buffer 2 at slow_cold runs 3.12 % under the prediction, past the 3 % of the rule (listed miss sizer-5.2). The offsets come from the op, A1's as OUT - VREF and A2's as z2 - w1. Every device of both VDIBAs and both reference diodes has 20 mV over VDSAT at every corner in the op (test sizer-5.1).
+At typical A1's offset is +0.194 mV predicted and +0.209 mV in the op, A2's +0.079 and +0.073 mV, and the loop gain 32.98 predicted and 33.31 in the AC run of the opened loop. At fast_hot the offsets are +0.279 against +0.347 mV and -0.158 against -0.092 mV (A2's bound there 0.271 mV), and the loop gain 20.20 against 21.27. Buffer 2 at slow_cold runs 3.16 % under the prediction, past the 3 % of the rule (listed miss sizer-5.2). Buffer 1 runs 6.68 % over its copy at fast_cold and 7.27 % at fast_hot, past the 5 % of the rule (listed miss sizer-5.3), since T1 sits 0.9 to 1.8 mV under z2 (doc/buffer.rst); and the sizer predicts 2.9 and 2.8 % less than the op there. The offsets come from the op, A1's as OUT - VREF and A2's as z2 - w1. Every device of both VDIBAs and both reference diodes has 20 mV over VDSAT at every corner in the op (test sizer-5.1).
 
 The bias at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -261,58 +261,58 @@ The bias step's predictions beside the buffer benches, run by ``tclsh tests/bias
      - DC gain (dB)
      - PM (degrees)
    * - typical
-     - 18.20, 18.82
+     - 18.20, 18.81
      - 96.8, 84.2
-     - 85.4, 83.7
-     - 15.99, 16.49
-     - 86.3, 76.3
-     - 85.9, 85.8
+     - 83.9, 83.7
+     - 19.82, 20.47
+     - 93.3, 79.6
+     - 81.1, 80.7
    * - slow_hot
      - 12.90, 13.28
      - 85.2, 81.4
-     - 85.0, 83.5
-     - 8.99, 9.23
-     - 80.7, 75.0
-     - 87.0, 87.0
+     - 83.7, 83.5
+     - 14.83, 15.25
+     - 88.3, 81.2
+     - 80.5, 80.2
    * - slow_cold
-     - 20.20, 20.85
+     - 20.21, 20.85
      - 65.6, 65.4
-     - 85.6, 83.7
-     - 17.97, 18.51
-     - 59.7, 59.3
-     - 85.6, 85.6
+     - 84.0, 83.7
+     - 24.08, 24.82
+     - 92.8, 91.1
+     - 79.8, 79.4
    * - fast_cold
-     - 18.75, 19.51
+     - 18.74, 19.50
      - 93.5, 76.8
-     - 87.4, 85.9
-     - 26.97, 28.01
-     - 90.2, 73.9
-     - 84.4, 84.3
+     - 86.0, 85.9
+     - 21.18, 22.01
+     - 89.8, 72.1
+     - 83.4, 83.2
    * - fast_hot
-     - 12.75, 13.22
+     - 12.74, 13.20
      - 89.6, 61.4
-     - 86.8, 85.5
-     - 8.72, 8.96
-     - 79.5, 50.7
-     - 87.7, 88.0
+     - 85.7, 85.5
+     - 14.25, 14.74
+     - 83.7, 55.0
+     - 83.6, 83.5
    * - slow_fast
      - 14.38, 14.87
      - 95.7, 77.1
-     - 86.9, 85.5
-     - 16.59, 17.13
-     - 85.9, 71.8
-     - 85.5, 85.5
+     - 85.7, 85.5
+     - 16.67, 17.22
+     - 92.6, 72.8
+     - 82.9, 82.6
    * - fast_slow
-     - 21.39, 22.12
+     - 21.39, 22.11
      - 96.1, 89.0
-     - 84.1, 82.0
-     - 15.26, 15.72
-     - 86.6, 79.8
-     - 86.2, 86.2
+     - 82.4, 82.0
+     - 22.19, 22.91
+     - 93.2, 84.8
+     - 79.8, 79.4
 
-The unity-gain frequency lay 2.6 to 3.9 % under the loop bench at every corner, and the phase margin within 2.1 degrees. The DC gain is not a figure that the model holds: it lies 0.2 to 29 dB over the bench, most at fast_hot, because the op values carry no conductance of the junction and gate leakage that the nA outputs meet at 125 C. The rule of 60 dB is therefore held on the loop bench (tests/buffer.test 1.7), where servo 1 misses it at slow_cold and fast_hot.
+The unity-gain frequency lay 2.7 to 3.9 % under the loop bench at every corner, and the phase margin within 0.4 degrees. The DC gain is not a figure that the model holds: it lies 0.2 to 29 dB over the bench, most at fast_hot, because the op values carry no conductance of the junction and gate leakage that the nA outputs meet at 125 C. The rule of 60 dB is therefore held on the loop bench (tests/buffer.test 1.7), where servo 1 misses it at fast_hot.
 
-Each servo's offset sigma at typical is predicted at 0.593 mV (servo 2) and 10.64 mV (servo 1). Thirty samples of the buffer op bench with the kit's mismatch and seeds 1 to 30, each written as ``.option seed=N`` and ``set rndseed=N``, gave 0.553 mV and 7.77 mV. Servo 1's prediction is 37 % high (listed miss bias-6.2). A probe of one 0.15/8 um nMOS with m=3 over 40 samples gave 2.39 % of current spread where the kit's coefficients give 2.89 %, so the width term runs high for the narrowest devices, and most of servo 1's devices are 0.15 um wide. The buffer currents spread 7.28 % (buffer 2) and 28.35 % (buffer 1) of their copies, one sigma, against 3 % (listed miss bias-6.1). Servo 1's offset, at about 3 % of buffer 1's current per mV, sets buffer 1's spread. Servo 2's 0.55 mV accounts for about 1.4 % of buffer 2's. The IBUF copies that set buffer 2 (the target's sink, 3.5 um2, and the target, source and replica, one 10 um2 unit each) spread 2 to 3.6 % each by the kit's coefficients; that share was reckoned, not simulated apart. Three runs of the same 30 samples with the bank's nMOS devices at 1.75/2, 3.5/4 and 7/8 um (the same W/L) gave buffer 2 a spread of 7.30, 5.31 and 4.46 % and the target's current 4.91, 2.50 and 1.26 %, while servo 1's tail, a 0.525/2 um copy of the bank's diode, lost current with the diode's length, its unity-gain frequency falling to 4.3 kHz at slow_cold and its offset rising to 11.1 and 17.7 mV; the larger bank was not kept. The bias noise at the open W at typical is 23.80 uV predicted against 25.92 uV (W2) and 75.59 against 76.65 uV (W1) from the noise bench. Power-up settles within 42 to 306 us at slow_cold and fast_hot.
+Each servo's offset sigma at typical is predicted at 0.593 mV (servo 2) and 0.748 mV (servo 1), and over the corners at 0.44 to 0.82 mV and 0.63 to 0.95 mV, servo 1 the most at slow_cold. Thirty samples of the buffer op bench with the kit's mismatch and seeds 1 to 30, each written as ``.option seed=N`` and ``set rndseed=N``, gave 0.553 mV and 0.652 mV at typical, each prediction within 15 %. A probe of one 0.15/8 um nMOS with m=3 over 40 samples gave 2.39 % of current spread where the kit's coefficients give 2.89 %, so the width term runs high for the narrowest devices; the nMOS-input servo 1 before servo_shifted was mostly such devices, and its prediction ran 37 % high. The buffer currents spread 7.02 % (buffer 2) and 6.75 % (buffer 1) of their copies, one sigma, against 3 % (listed miss bias-6.1). At about 3 % of a buffer's current per mV, the servos' offsets account for about 1.7 and 2 % of those. The IBUF copies that set buffer 2 (the target's sink, 3.5 um2, and the target, source and replica, one 10 um2 unit each) spread 2 to 3.6 % each by the kit's coefficients; that share was reckoned, not simulated apart. Three runs of the same 30 samples with the bank's nMOS devices at 1.75/2, 3.5/4 and 7/8 um (the same W/L) gave buffer 2 a spread of 7.30, 5.31 and 4.46 % and the target's current 4.91, 2.50 and 1.26 %, while the nMOS-input servo 1 of those runs, whose tail was a 0.525/2 um copy of the bank's diode, lost current with the diode's length, its unity-gain frequency falling to 4.3 kHz at slow_cold and its offset rising to 11.1 and 17.7 mV; the larger bank was not kept. The bias noise at the open W at typical is 24.35 uV predicted against 25.91 uV (W2) and 35.69 against 37.43 uV (W1) from the noise bench. Power-up settles within 44 to 135 us at slow_cold and fast_hot, counted to within 1 mV of each servo's final error.
 
 Second opinions
 ~~~~~~~~~~~~~~~
@@ -340,19 +340,18 @@ the bias devices' currents, seven corners               an op of the committed n
 C2 from the noise groups                                hand calculation                   exact
 ======================================================  =================================  ===========
 
-The model's f0 lay within 0.62 % of ac_lp, its Q 0.011 to 0.017 under it and its DC gain within 0.014 dB; the buffer phase at 2 MHz within 0.27 degrees (slow_hot, buffer 1: -6.18 predicted, -5.91 simulated); the supply current 0.9 % over the op.
+The model's f0 lay within 0.65 % of ac_lp, its Q 0.011 to 0.016 under it and its DC gain within 0.017 dB; the buffer phase at 2 MHz within 0.30 degrees (fast_hot, buffer 1: -6.06 predicted, -5.76 simulated); the supply current 0.2 % over the op at typical. Over the corners it runs 0.9 % over the op at fast_hot to 2.4 % under it at slow_cold, where the bias branches draw 2.3 uA more than at typical, as the long devices on NB carry more there, and the spec's bias current is the typical figure.
 
 Listed misses
 -------------
 
-**Buffer 1 at the tuned bias** (test sizer-6.2, pending row coogm:case:tuned_buffer_current). At slow_hot the IB for 2 MHz is 6.56 uA, 1.86 times the nominal, and buffer 1 then runs +7.36 % over its copy in the op of the biquad, and +6.53 % at fast_hot (IB 4.47 uA), against 5 %. A2's pair then carries more current than its load was matched to, and its offset moves w1. The sizer predicts +6.22 % and +6.88 % there. A first sizing, whose load was matched only at the bias of its VDIBA step, predicted +11.9 % at slow_hot. Centring A2's offsets over the tuning range brought the prediction down, and the other corners stay within 4.6 % in the op.
+**Buffer 1 at the tuned bias** (test sizer-6.2, pending row coogm:case:tuned_buffer_current). At slow_hot the IB for 2 MHz is 6.56 uA, 1.86 times the nominal, and buffer 1 then runs +7.08 % over its copy in the op of the biquad, and +9.67 % at fast_hot (IB 4.47 uA), against 5 %. A2's pair then carries more current than its load was matched to, and its offset moves w1; at fast_hot T1's gap under z2 (doc/buffer.rst) adds to it. The sizer predicts +6.22 % and +6.88 % there. A first sizing, whose load was matched only at the bias of its VDIBA step, predicted +11.9 % at slow_hot. Centring A2's offsets over the tuning range brought the prediction down, and the other corners stay within 4.1 % in the op.
 
 **The buffer bias.** The generated bias meets the unity-gain window, the phase margin and the noise share at OUT at every corner. These rules miss:
 
-* servo 1's offset sigma, 8.4 to 13.7 mV over the corners in the model and 7.77 mV over 30 samples at typical, against 1 mV, kept under ``misses`` in the sizing (servo 1's first stage is the landed one, doc/buffer.rst);
-* the buffer currents' spread over 30 samples, 7.28 % and 28.35 % of the copies against 3 % (bias-6.1), and servo 1's offset prediction, 37 % over the samples against 25 % (bias-6.2);
-* buffer 1 at +5.27 % of its copy at slow_fast, the servo errors up to 0.93 mV, the output sinks' margins at slow_cold and servo 1's loop gain at slow_cold and fast_hot (buffer-1.2, 1.4, 1.5 and 1.7, doc/buffer.rst);
-* buffer 2 at slow_cold 3.12 % under the prediction (sizer-5.2).
+* the buffer currents' spread over 30 samples, 7.02 % and 6.75 % of the copies against 3 % (bias-6.1), which the IBUF bank and the unit copies of M5 and M6 set;
+* buffer 1 at +7.12 % of its copy at fast_cold and +7.86 % at fast_hot, the servo errors up to 1.44 mV, servo 2's output sink's margins at slow_cold and slow_hot, the lower IBUF diode's 19.97 mV at fast_hot, and servo 1's loop gain at fast_hot (buffer-1.2, 1.4, 1.5 and 1.7, doc/buffer.rst);
+* buffer 2 at slow_cold 3.16 % under the prediction (sizer-5.2).
 
 **DR-5's loop gain** is 20.2 at fast_hot (21.1 in the AC run) against 25 (test sizer-5.7, pending row coogm:sizer:loop_gain). At fast_hot the load's output device has 0.17 V of VSD, since the load runs at M5's density and L of 0.5 um and the z level is 1.149 V, so its output conductance (2.3 uS) matches the pair's and A1 tops out near 24 whatever the pair. The attempts ran ``coogm::sizer::candidate`` and ``coogm::sizer::evaluate`` at the seven corners from a scratch script for the gm of 133.3 uA/V of the architecture's budget. The first three came from an earlier state of the sizer, before the mirror's gain entered the OTA gm and before the sign of A2's offset at w1 was put right.
 
