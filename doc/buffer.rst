@@ -48,6 +48,8 @@ Both servo sinks are stacks: equal devices in series on one gate, written XSINK 
 Design choices
 --------------
 
+The currents and levels in this table come from benches/buffer/op.cir at the corners named, run by ``bin/coogm buffer`` on the current commit with the device currents and node levels printed as well.
+
 .. list-table::
    :header-rows: 1
    :widths: 25 25 50
@@ -77,7 +79,7 @@ Design choices
      - drive 0.3/24 um on x, sink of four 0.15/120 um in series on NB
      - about 1.3 nA each, which puts the unity gain at 13 to 22 kHz with 23 pF
    * - servo_shifted followers
-     - nMOS 40/8 um in 4 fingers, each on an 8/40 um sink on NB at 0.72 uA (1.15 uA at slow_cold)
+     - nMOS 40/8 um in 4 fingers, each on an 8/40 um sink on NB at 0.76 uA (1.16 uA at slow_cold)
      - 320 um2 a device, so that their threshold mismatch adds about 0.3 mV; the shifted inputs sit at 0.39 V (slow_cold) to 1.03 V (fast_hot), leaving the tail 0.17 V of VSD at fast_hot
    * - servo_shifted stage
      - servo_p's pair, folds, cascodes, loads and shunts; drive 0.3/40 um, sink of four 0.15/100 um in series on NB
@@ -568,7 +570,7 @@ At fast_hot the gate current of M6 gives VG a conductance that the loop must ove
 
 Servo 1's random offset is 0.73 mV one sigma over 300 samples at typical and 0.92 mV at slow_cold (Mismatch at every corner, above), against 7.77 mV for the nMOS-input fold before it, whose fold sources carried 4.5 times the pair's current. Buffer 1's current now spreads 7.6 % of its copy at typical, near buffer 2's 6.7 %: the IBUF bank and the unit copies of M5 and M6 that set both currents, not the servos, dominate that spread.
 
-Buffer 1 runs 2.5 to 7.9 % over its copy in the op, most at fast_cold and fast_hot. T1 sits 0.9 to 1.8 mV under z2 at every corner: the target diode has its VSG across it, while buffer 2's M5, whose density it copies, has VDD - VREF, and buffer 2's own current error moves z2 as well. At about 3 to 4 % per mV, buffer 1 follows. The nMOS fold before this servo had a systematic offset of its own that happened to offset part of this. A target whose diode runs at M5's VSD, for example with its drain held at VREF by a loop, would remove the cause; it is not built.
+Buffer 1 runs 2.5 to 7.9 % over its copy in the op, most at fast_cold and fast_hot. T1 sits 0.9 to 1.8 mV under z2 at every corner (v(z2) - v(xbias.t1) printed from benches/buffer/op.cir at the seven corners): the target diode has its VSG across it, while buffer 2's M5, whose density it copies, has VDD - VREF, and buffer 2's own current error moves z2 as well. At about 3 to 4 % per mV, buffer 1 follows. The nMOS fold before this servo had a systematic offset of its own that happened to offset part of this. A target whose diode runs at M5's VSD, for example with its drain held at VREF by a loop, would remove the cause; it is not built.
 
 Attempts
 --------
@@ -708,7 +710,7 @@ Servo 1 then took its inputs through nMOS followers into servo_p's stage. These 
      - unity 14.9 to 24.8 kHz, 55.0 dB at fast_hot; offset 0.68 mV over 30 samples; the 7/16 um sinks carry 1.38 uA each at typical and 1.92 uA at slow_cold, 2.2 uA over the landed bias
    * - 35
      - sinks of 8/40 um, as long as the folds
-     - 0.72 uA each at typical, offset 0.65 mV over 30 samples and 0.83 mV at slow_cold, servo 1's tail 29 mV over VDSAT at fast_hot; kept
+     - 0.76 uA each at typical, offset 0.65 mV over 30 samples and 0.83 mV at slow_cold, servo 1's tail 29 mV over VDSAT at fast_hot; kept
 
 Second opinions
 ---------------

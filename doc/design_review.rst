@@ -182,7 +182,7 @@ The last column names the test, bench or make target that covers each finding. W
    * - R10-4
      - medium
      - The followers' 0.3 mV leaves out their sinks, whose current mismatch reaches the input through the followers' 1/gm and could add about 0.5 mV.
-     - The sizer's offset sigma sums every device of the servo, followers and sinks included. The sinks are 8/40 um at 0.72 uA, which cut the sigma over 30 samples from 0.68 to 0.65 mV against 7/16 um sinks.
+     - The sizer's offset sigma sums every device of the servo, followers and sinks included. The sinks are 8/40 um at 0.76 uA, which cut the sigma over 30 samples from 0.68 to 0.65 mV against 7/16 um sinks.
      - tests/bias.test 6.2 (prediction within 25 % of the 30 samples) and 3.2
    * - R10-5
      - medium

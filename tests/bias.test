@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require coogm::bias
 package require coogm::buffer
+package require coogm::carlo
 
 set sizing [coogm::sizer::load]
 set limits [coogm::limits::corners]
@@ -225,13 +226,9 @@ set carlo [coogm::buffer::run {op} [list $typical] [file join $check carlo] "" $
 
 # mean and standard deviation of a list
 proc spread {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+    set seed 0
+    set result [coogm::carlo::spread [lmap value $values {list [incr seed] $value}]]
+    return [list [dict get $result mean] [dict get $result sigma]]
 }
 
 proc sample {seed name} {

@@ -219,7 +219,6 @@ test noise-3.6 {the model's transimpedance from bias nodes to OUT at 1 MHz withi
     set sources [join [lmap node $nodes {format "I%d 0 xdut.%s dc 0 ac 0" [lsearch $nodes $node] $node}] \n]
     set runs {}
     foreach node $nodes {
-        set index [lsearch $nodes $node]
         foreach other $nodes {
             lappend runs "alter I[lsearch $nodes $other] ac=[expr {$other eq $node}]"
         }

@@ -18,8 +18,8 @@ let error_1 = v(xbias.s1) - v(xbias.t1)
 meas tran final_error_2 find error_2 at=1200u
 meas tran final_error_1 find error_1 at=1200u
 
-* settled once within 1 mV of the final error, since a servo's own error
-* at fast_hot comes near 1 mV
+* settled once within 1 mV of the final error, since servo 1's own error
+* at fast_hot is 1.4 mV
 let away_2 = abs(error_2 - final_error_2)
 let away_1 = abs(error_1 - final_error_1)
 meas tran settle_2_s when away_2=1m fall=last
