@@ -35,7 +35,7 @@ For beta1 = beta2 = 1 these are Eq. (2a) to (2c) of the paper. BW is a rate in r
 Responses at OUT
 ----------------
 
-Unused inputs sit at the signal reference. The input sets are those of the paper's Table I.
+Unused inputs sit at the signal reference. C1 and C2 return their signal current through VIN1 and VIN2, so whatever holds these pins, the reference or a signal source, must have a low impedance up to well above f0. Every figure in these documents is taken with ideal sources there. The input sets are those of the paper's Table I.
 
 ========  =====  =====  =====  ======================================================  ==========================================================
 function  VIN1   VIN2   VIN3   OUT / vin                                               figures
